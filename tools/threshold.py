@@ -1,0 +1,103 @@
+"""Threshold bench: the tester's 1 kHz square on tp/tn, bisected to the trip amplitude of one sample."""
+
+import sys
+
+import manchester
+import search
+import spicerun
+
+SQUARE_PERIOD = 1e-3
+CLOCK_PERIOD = 10e-6
+LEAD = 20e-6
+EDGE = 100e-9
+SETTLE = 4
+WINDOW = 2
+SPAN = 0.6e-3
+STEPS = 6
+
+PINS = """
+Vsupply vdd 0 {vdd}
+xafe vdd 0 rfp rfn tp tn tmode clk cmp_out lw_afe
+xlink 0 rfp rfn rf_link
+Vmode mode 0 {vdd}
+Rmode mode tmode 10k
+Vclock clock 0 PULSE(0 {vdd} 5u 2n 2n 4.998u 10u)
+Rclock clock clk 1k
+Rtp tester_p tp 1k
+Rtn tester_n tn 1k
+.option method=gear
+""" + spicerun.guide(5e-6, CLOCK_PERIOD)
+
+
+def square(level, amplitude, halves):
+    """PWL pair for tp and tn: level until LEAD, then halves of a square of differential amplitude, first half positive."""
+    pins = []
+    for sign in (1, -1):
+        points, value = [f"0 {level:.9g}"], level
+        for index in range(halves):
+            start = LEAD + index * SQUARE_PERIOD / 2
+            new = level + sign * (amplitude / 2 if index % 2 == 0 else -amplitude / 2)
+            points += [f"{start:.9g} {value:.9g}", f"{start + EDGE:.9g} {new:.9g}"]
+            value = new
+        pins.append("PWL(" + " ".join(points) + ")")
+    return f"Vtp tester_p 0 {pins[0]}\nVtn tester_n 0 {pins[1]}\n"
+
+
+def ones(name, level, amplitude, halves, first, count, vdd):
+    """Comparator ones among count decisions from the clock edge numbered first after LEAD."""
+    end = LEAD + (first + count) * CLOCK_PERIOD + CLOCK_PERIOD
+    spicerun.run(name, PINS + square(level, amplitude, halves) + f"""
+.save v(clk) v(cmp_out)
+.control
+tran 10n {end:.9g} 0 200n
+wrdata {name}.txt v(clk) v(cmp_out)
+.endc
+""")
+    rows = manchester.read_columns(spicerun.folder() / f"{name}.txt", 4)
+    made = manchester.decisions([row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows], vdd / 2, CLOCK_PERIOD / 2)
+    chosen = [bit for edge, bit in made if edge > LEAD][first:first + count]
+    if len(chosen) != count:
+        raise manchester.Garbled(f"{name}: {len(chosen)} decisions, not {count}")
+    return sum(chosen)
+
+
+def main():
+    vdd = spicerun.parameter("vdd")
+
+    # DETECTOR DC LEVEL, AT WHICH THE TESTER HOLDS ITS PINS
+    idle = spicerun.run("threshold_level", PINS + "Vtp tester_p 0 0.4\nVtn tester_n 0 0.4\n" + """
+.control
+op
+let level = (v(xafe.det_p) + v(xafe.det_n)) / 2
+echo "det_level = $&level"
+.endc
+""")
+    level, = spicerun.need(idle, "det_level")
+
+    # SIGN OF THE THRESHOLD, FROM THE DECISIONS WITH NO INPUT
+    # Each probe reads WINDOW decisions from SETTLE clocks after the square's first edge, so that the
+    # amplifier has settled and the input capacitors have not yet drooped.
+    resting = ones("threshold_rest", level, 0.0, 1, SETTLE, WINDOW, vdd)
+    if resting not in (0, WINDOW):
+        raise manchester.Garbled(f"with no input the comparator gave {resting} ones in {WINDOW}")
+    sign = 1 if resting == 0 else -1
+    seen = {0.0: False}
+
+    def flipped(amplitude):
+        if amplitude not in seen:
+            count = ones(f"threshold_probe{len(seen)}", level, sign * amplitude, 1, SETTLE, WINDOW, vdd)
+            seen[amplitude] = (count > WINDOW / 2) == (sign > 0)
+        return seen[amplitude]
+
+    # BISECTION ON THE SQUARE'S AMPLITUDE
+    trip = search.bisect(flipped, 0.0, SPAN, STEPS)
+    print(f"det_level_v = {level:.5f}")
+    print(f"probes = {len(seen)}")
+    print(f"trip_mv = {sign * trip * 1e3:.5f}")
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationFailed, manchester.Garbled, search.NoBoundary, OSError) as error:
+        print(f"threshold: {error}", file=sys.stderr)
+        sys.exit(1)

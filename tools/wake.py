@@ -1,0 +1,115 @@
+"""Wake bench: the whole receiver recovers the frame from the preamble's settled point."""
+
+import sys
+
+import manchester
+import spicerun
+
+CARRIER_HZ = 13.56e6
+HALF_BIT = 50e-6
+CLOCK_PERIOD = 10e-6
+EDGE = 20e-9
+BITS = manchester.PREAMBLE_TAIL + manchester.PATTERN
+
+PINS = """
+Vsupply vdd 0 {vdd}
+xafe vdd 0 rfp rfn tp tn tmode clk cmp_out lw_afe
+xlink gen rfp rfn rf_link
+Vtest tester 0 0.4
+Rtp tester tp 10k
+Rtn tester tn 10k
+Vmode mode 0 0
+Rmode mode tmode 10k
+Vclock clock 0 PULSE(0 {vdd} 5u 2n 2n 4.998u 10u)
+Rclock clock clk 1k
+""" + spicerun.guide(5e-6, 10e-6)
+
+
+def generator(amplitude, envelope):
+    return (f"Venv env 0 {envelope}\n"
+            f"Bgen gen 0 V = {amplitude:.6g} * v(env) * sin(2 * 3.14159265358979 * {CARRIER_HZ:g} * time)\n")
+
+
+def bursts(bits):
+    """PWL of the envelope, 0 or 1, with an edge wherever the half-bit level changes."""
+    levels = [half for bit in bits for half in manchester.HALF_BITS[bit]] + [0]
+    points, level = ["0 0"], 0
+    for index, new in enumerate(levels):
+        if new != level:
+            start = index * HALF_BIT
+            points += [f"{start:.9g} {level}", f"{start + EDGE:.9g} {new}"]
+            level = new
+    return "PWL(" + " ".join(points) + ")"
+
+
+def main():
+    carrier = spicerun.parameter("carrier_mv") * 1e-3
+    vdd = spicerun.parameter("vdd")
+
+    # RF LINK GAIN AND IDLE DETECTOR LEVELS
+    idle = spicerun.run("wake_idle", PINS + "Vgen gen 0 dc 0 ac 1\n" + f"""
+.control
+op
+let dp = v(xafe.det_p)
+let dn = v(xafe.det_n)
+echo "det_p_off = $&dp"
+echo "det_n_off = $&dn"
+ac lin 1 {CARRIER_HZ:g} {CARRIER_HZ:g}
+let link = mag(v(rfp) - v(rfn))
+echo "link_gain = $&link"
+.endc
+""")
+    det_p_off, det_n_off, link = spicerun.need(idle, "det_p_off", "det_n_off", "link_gain")
+    if not link > 0:
+        raise spicerun.SimulationFailed("the RF link passes no carrier")
+    amplitude = carrier / link
+
+    # DETECTOR LEVELS UNDER A STEADY CARRIER
+    steady = spicerun.run("wake_steady", PINS + generator(amplitude, "dc 1") + f"""
+.control
+tran 8n 25u 0 8n
+meas tran det_p_on avg v(xafe.det_p) from=18u to=25u
+meas tran det_n_on avg v(xafe.det_n) from=18u to=25u
+let carrier = v(rfp) - v(rfn)
+meas tran carrier_pp pp carrier from=18u to=25u
+.endc
+""")
+    det_p_on, det_n_on, _ = spicerun.need(steady, "det_p_on", "det_n_on", "carrier_pp")
+    mean_p, mean_n = (det_p_off + det_p_on) / 2, (det_n_off + det_n_on) / 2
+
+    # FRAME FROM THE SETTLED PREAMBLE
+    end = len(BITS) * 2 * HALF_BIT + CLOCK_PERIOD
+    on = manchester.envelope(BITS, HALF_BIT)[2]
+    frame = spicerun.run("wake_frame", PINS + generator(amplitude, bursts(BITS)) + f"""
+.ic v(xafe.det_p)={mean_p:.6f} v(xafe.det_n)={mean_n:.6f}
+.save v(clk) v(cmp_out) v(rfp) v(rfn)
+.control
+tran 8n {end:.9g} 0 8n
+let carrier = v(rfp) - v(rfn)
+meas tran carrier_pp pp carrier from={on[0] + 5e-6:.9g} to={on[1] - 5e-6:.9g}
+meas tran rfp_pp pp v(rfp) from={on[0] + 5e-6:.9g} to={on[1] - 5e-6:.9g}
+meas tran rfn_pp pp v(rfn) from={on[0] + 5e-6:.9g} to={on[1] - 5e-6:.9g}
+wrdata frame.txt v(clk) v(cmp_out)
+.endc
+""")
+    carrier_pp, rfp_pp, rfn_pp = spicerun.need(frame, "carrier_pp", "rfp_pp", "rfn_pp")
+
+    # DECODE
+    rows = manchester.read_columns(spicerun.folder() / "frame.txt", 4)
+    times, clock, output = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
+    made = manchester.decisions(times, clock, output, vdd / 2, CLOCK_PERIOD / 2)
+    halves = manchester.half_bits(made, 0.0, HALF_BIT, 2 * len(BITS))
+    print("recovered half-bits " + "".join(map(str, halves)) + ", sent " + "".join(str(h) for bit in BITS for h in manchester.HALF_BITS[bit]))
+    print(f"carrier_mv = {carrier_pp / 2 * 1e3:.4f}")
+    print(f"rfp_carrier_mv = {rfp_pp / 2 * 1e3:.4f}")
+    print(f"rfn_carrier_mv = {rfn_pp / 2 * 1e3:.4f}")
+    print(f"det_step_mv = {((det_p_on - det_n_on) - (det_p_off - det_n_off)) * 1e3:.4f}")
+    print(f"bit_errors = {manchester.bit_errors(halves)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationFailed, manchester.Garbled, OSError) as error:
+        print(f"wake: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,38 @@
+# Design notes
+
+Failures met while building the first cut of the receiver, with their cause and fix. Figures name the bench and corner that showed them.
+
+## Bias and detector
+
+- **Finger scaling without hsa.** A replica of W = 693 um in 1650 fingers carried 0.43 times the current of 1650 single fingers in a plain ngspice run. ngspice scales multi-finger devices wrongly unless `set ngbehavior=hsa` is given, which the sign-off's start-up file sets. Every scratch run now copies that file, and the pseudo-resistor replica was resized after it.
+- **Gate capacitance on the follower output.** With the body on the source, the whole gate capacitance of a follower lands on its own output. Followers of 1500 um2 (5.7 pF) on a 1.8 pF filter gave a 10 mV step of 0.30 mV. We went to 240 um2 followers and about 20 pF filters.
+- **rfn bypass set by the tank.** Before the tank was tuned, it looked inductive (about 3 kOhm) at 13.56 MHz, so holding the rfn carrier under 5% needed about 80 pF. The bypass is 91 pF, and the filter capacitors return to rfn, so at baseband their coupling through rfn is common mode.
+- **Tank tuning.** With Ctune at 10 pF the rfn carrier was 3.7% of rfp (AC run of the whole receiver at tt). Trimming Ctune to 13 pF for resonance with the pins brought it to 0.8%, and the det bench to 0.72%.
+- **Numerical rectification error.** The detector step is a DC shift of under a millivolt on a node near 0.43 V. With ngspice's default reltol of 1e-3 the step in the wake bench's steady run scattered from 0.46 to 0.57 mV as the time step changed. With reltol = 1e-4 it settled within 1% of the 1e-5 value (0.57 mV), for maximum steps from 2 to 8 ns. Every run now uses reltol = 1e-4.
+- **Trapezoidal ringing** showed on the sensed currents of the start-up bench, which uses gear integration.
+- **An operating point finds the started state by itself.** Even with the start-up device removed, .op converged to the running core, so it cannot show start-up. The start-up bench takes its reference from an .op with a nodeset near the running core and refuses a reference drop under 10 mV, and its transient starts from a ramp at 0 V.
+- **res_xhigh_po is slow.** It took about three quarters of the det bench's CPU time. Fewer, longer resistor units were used.
+
+## Amplifier
+
+- **PMOS fingers.** In a scratch run, a pfet_01v8 of W = 10 um in four fingers carried 0.182 uA where four separate W = 2.5 um devices carried 0.236 uA at the same V_SG. The mirrors built with fingers then gave 0.31 uA in place of 0.25 uA, the sinks ran at 2.42 uA, the output CM sat at 0.467 V and f_low fell to 6.9 Hz. Every PMOS ratio is now built from repeated identical instances. Whether that scratch run lacked the hsa setting above was not checked.
+- **Loop probe sign.** The first orientation of the current injection gave pm_cm = -68 deg at 22 MHz. Middlebrook's combination was derived again and checked against a toy loop with a known gain, and the script now matches the analytic result (157.35 kHz, 98.63 deg).
+- **Phase unwrapping.** A phase unwrapped from low frequency reads a loop of swapped sign as +268 deg, which would pass. The margin is folded into (-180, 180], so such a loop reads about -92 deg and fails. A test covers it.
+- **f_low follows the CM match.** The CMFB leaves the output CM 4 to 11 mV below vcm. The pseudo-resistor gate drive is taken against the middle node, which sits at the output CM, so every 10 mV moves f_low by about 1.3 times.
+
+## Comparator and switches
+
+- **Wrong decisions from the integrator.** In the first cmp_hold runs the decisions alternated, or the StrongARM stayed balanced near 0.73 V. Large steps during regeneration let trapezoidal integration ring, and large gear steps damped the latch's unstable mode. The benches now use gear integration where decisions are small, plus a source whose breakpoints hold the step at 0.1 ns for 8 ns after each rising clock edge and 0.2 ns up to 20 ns. Delays then agreed within 0.2% with a 2 ps fixed-step reference (scratch runs at tt).
+- **Buffers that were not needed.** The state-dependent load of the NOR latch was first blamed and buffered. Once the stepping was right, the unbuffered latch showed no hysteresis (within 0.05 mV at tt and ss_cold), and the buffers were removed.
+- **First decision at ss_cold.** The operating point leaves the SR latch metastable, and it resolved at the first clock edge while disturbing the StrongARM outputs. The cmp_hold bench starts the latch at 1 with .ic, so the first period must clear it to 0.
+- **Offset.** A 4 um2 input pair with 1/0.3 latch PMOS gave an offset sigma of 5.5 mV, of which the latch PMOS gave about 2.4 mV. With 8 um2 pair devices and 2/0.5 latch PMOS it is 3.6 mV (32 seeds at tt, scratch offset ramp), against the 3 mV of the budget.
+- **Leakage of the tmux inverter.** At L = 0.15 um it leaked 32 nA at ff_hot with tmode high. L = 0.5 um removed it.
+
+## Benches
+
+- **Threshold bench time.** The first threshold bench read 20 decisions a probe and then counted 200 clocks at the amplitude found. One probe of 250 us took about a minute, because a maximum step of 20 ns set most time points, and the 200-clock count would have taken about ten. With a 200 ns maximum step and two decisions a probe, read 40 us after the square's edge, a sample takes about two minutes. The tester's 200-clock count is left to the test-mode controller's bench.
+- **Wake bench time.** The wake bench takes about 5.5 minutes at one corner (tt, 10 mV), over the 3 minutes planned. Most of it is the 610 us frame at an 8 ns maximum step with 160 transistors.
+
+## Simulation limits
+
+- **Poly resistors are silent in .noise.** A lone res_xhigh_po (W = 0.69 um, L = 50 um) into 1 MOhm gave 1.75 uVrms from 100 Hz to 10 kHz, which is about the 1 MOhm load alone. The kit's model writes the body as a voltage-dependent resistor, which ngspice treats as noiseless. In this design the poly resistors sit in the bias core, the vcm branch and the detector's gate bias, whose noise reaches both detector branches alike, so bba_noise leaves out only their differential remainder. That remainder was not simulated.
