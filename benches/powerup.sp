@@ -4,7 +4,7 @@ powerup, amplifier inputs and outputs after a supply ramp from 0 V
 .include rf_link.sp
 .param ramp_us=1
 
-* SUPPLY RAMP, THEN 10 MS
+* SUPPLY RAMP, THEN 15 MS
 Vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 xafe vdd 0 rfp rfn tp tn tmode clk cmp_out lw_afe
 xlink 0 rfp rfn rf_link
@@ -17,19 +17,39 @@ Vlow low 0 0
 Rmode low tmode 10k
 Rclock low clk 1k
 
+* The window covers the power-on reset, which releases vpr after 5 to 11 ms, and
+* about 5 ms of settling after it.
 .option method=gear
-.save v(vdd) v(xafe.vpr) v(xafe.vcm) v(xafe.out_p) v(xafe.out_n) v(xafe.xbba.vg_p) v(xafe.xbba.vg_n) v(xafe.xbba.xota.tail)
-.tran 1u {ramp_us*1u + 10m} 0 50u uic
+.tran 1u {ramp_us*1u + 15m} 0 50u uic
 
-* STATE 10 MS AFTER THE RAMP
-.meas tran vg_p_end find v(xafe.xbba.vg_p) at={ramp_us*1u + 10m}
-.meas tran vg_n_end find v(xafe.xbba.vg_n) at={ramp_us*1u + 10m}
-.meas tran out_p_end find v(xafe.out_p) at={ramp_us*1u + 10m}
-.meas tran out_n_end find v(xafe.out_n) at={ramp_us*1u + 10m}
-.meas tran vcm_end find v(xafe.vcm) at={ramp_us*1u + 10m}
-.meas tran tail_end find v(xafe.xbba.xota.tail) at={ramp_us*1u + 10m}
-.meas tran vg_out_mv param='(vg_p_end - out_p_end) * 1e3'
-.meas tran vg_out_mv param='(vg_n_end - out_n_end) * 1e3'
-.meas tran out_cm_mv param='((out_p_end + out_n_end) / 2 - vcm_end) * 1e3'
-.meas tran tail_vsd_v param='vdd - tail_end'
+.control
+set num_threads=1
+save v(vdd) v(xafe.vpr) v(xafe.vcm) v(xafe.out_p) v(xafe.out_n) v(xafe.xbba.vg_p) v(xafe.xbba.vg_n) v(xafe.xbba.xota.tail)
+run
+
+* RESET RELEASE
+* vpr falls from vdd to its replica level once. With no fall found, the vg figures
+* get a sentinel, because a reset that never releases also holds vg at out.
+let last = length(time) - 1
+let vdd_end = v(vdd)[last]
+let vdd_half = vdd_end / 2
+let por_release_s = -1
+meas tran por_release_s when v(xafe.vpr)=$&vdd_half fall=last
+let por_ms = por_release_s * 1e3
+
+* STATE AT THE END
+let vg_p_out_mv = (v(xafe.xbba.vg_p)[last] - v(xafe.out_p)[last]) * 1e3
+let vg_n_out_mv = (v(xafe.xbba.vg_n)[last] - v(xafe.out_n)[last]) * 1e3
+if por_release_s < 0
+  let vg_p_out_mv = 1e3
+  let vg_n_out_mv = 1e3
+end
+let out_cm_mv = ((v(xafe.out_p)[last] + v(xafe.out_n)[last]) / 2 - v(xafe.vcm)[last]) * 1e3
+let tail_vsd_v = vdd_end - v(xafe.xbba.xota.tail)[last]
+echo "vg_out_mv = $&vg_p_out_mv"
+echo "vg_out_mv = $&vg_n_out_mv"
+echo "out_cm_mv = $&out_cm_mv"
+echo "tail_vsd_v = $&tail_vsd_v"
+echo "por_ms = $&por_ms"
+.endc
 .end

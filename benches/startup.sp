@@ -37,8 +37,8 @@ XPR4 vcm vpr vcm vcm sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad='int((nf+1)/2) *
 
 * Gear integration, because trapezoidal ringing shows on the sensed currents.
 .option method=gear
-* The run ends 8 ms after the ramp, because vpr charges the replica gate from about 1 nA.
-.tran 5u {ramp_us*1u + 8m}
+* The run ends 15 ms after the ramp, because the power-on reset holds vpr high for up to 10 ms (ss_cold).
+.tran 5u {ramp_us*1u + 15m}
 
 .control
 set num_threads=1

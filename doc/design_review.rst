@@ -81,8 +81,8 @@ Second review
    * - S2
      - At power-up the input pair can sit off while both outputs rail, and vg recovers only at the pseudo-resistor's pA.
      - high
-     - NMOS pseudo-resistors; detector DC near vcm so that power-up puts little step on Cin; CMFB acting on the first-stage loads with authority from 0.5 to about 2.5 uA a side.
-     - Pending: a supply-ramp row on vg and the outputs.
+     - NMOS pseudo-resistors; CMFB acting on the first-stage loads with authority from 0.5 to about 2.5 uA a side; the detector's gate bias driven by a follower so that it settles in under 3 ms; a power-on reset that holds vpr high for 4 to 10 ms, so that the pseudo-resistors tie vg to out while the chain settles.
+     - powerup bench with row bba_powerup: vg - out within 5 mV after supply ramps of 1 and 1000 us at every corner. Before the fixes it read -102 mV at tt.
    * - S3
      - The bba rows are judged on the schematic in a configuration of kind models, so 20 fF of layout between an output and its vg would miss the gain limit unseen.
      - high

@@ -94,3 +94,14 @@ def test_garbled_files_fail():
 
 def test_envelope_bursts():
     assert manchester.envelope([1, 0], HALF) == [(0.0, HALF), (3 * HALF, 4 * HALF)]
+
+
+def test_decisions_from_wrdata_file(tmp_path):
+    times, clock, output = frame(RIGHT)
+    path = tmp_path / "frame.txt"
+    path.write_text("".join(f" {t:.9e} {c:.6e} {t:.9e} {o:.6e}\n" for t, c, o in zip(times, clock, output)))
+    made = manchester.decisions_from_file(path, VDD, 5e-6)
+    direct = manchester.decisions(times, clock, output, VDD / 2, 5e-6)
+    assert [bit for _, bit in made] == [bit for _, bit in direct]
+    assert [edge for edge, _ in made] == pytest.approx([edge for edge, _ in direct], abs=1e-12)
+    assert manchester.bit_errors(manchester.half_bits(made, 20e-6, HALF, 12)) == 0

@@ -61,6 +61,12 @@ def decisions(times, clock, output, threshold, hold):
     return found
 
 
+def decisions_from_file(path, vdd, hold):
+    """decisions() from a wrdata file of v(clk) and v(cmp_out), read at half the supply."""
+    rows = read_columns(path, 4)
+    return decisions([row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows], vdd / 2, hold)
+
+
 def half_bits(made, start, half_bit, count, per_half=5):
     """The middle decision of each of count half-bits from start; each half-bit must hold per_half decisions."""
     values = []

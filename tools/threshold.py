@@ -53,8 +53,7 @@ tran 10n {end:.9g} 0 200n
 wrdata {name}.txt v(clk) v(cmp_out)
 .endc
 """)
-    rows = manchester.read_columns(spicerun.folder() / f"{name}.txt", 4)
-    made = manchester.decisions([row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows], vdd / 2, CLOCK_PERIOD / 2)
+    made = manchester.decisions_from_file(spicerun.folder() / f"{name}.txt", vdd, CLOCK_PERIOD / 2)
     chosen = [bit for edge, bit in made if edge > LEAD][first:first + count]
     if len(chosen) != count:
         raise manchester.Garbled(f"{name}: {len(chosen)} decisions, not {count}")
@@ -94,6 +93,7 @@ echo "det_level = $&level"
     print(f"det_level_v = {level:.5f}")
     print(f"probes = {len(seen)}")
     print(f"trip_mv = {sign * trip * 1e3:.5f}")
+
 
 if __name__ == "__main__":
     try:

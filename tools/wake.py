@@ -95,9 +95,7 @@ wrdata frame.txt v(clk) v(cmp_out)
     carrier_pp, rfp_pp, rfn_pp = spicerun.need(frame, "carrier_pp", "rfp_pp", "rfn_pp")
 
     # DECODE
-    rows = manchester.read_columns(spicerun.folder() / "frame.txt", 4)
-    times, clock, output = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
-    made = manchester.decisions(times, clock, output, vdd / 2, CLOCK_PERIOD / 2)
+    made = manchester.decisions_from_file(spicerun.folder() / "frame.txt", vdd, CLOCK_PERIOD / 2)
     halves = manchester.half_bits(made, 0.0, HALF_BIT, 2 * len(BITS))
     print("recovered half-bits " + "".join(map(str, halves)) + ", sent " + "".join(str(h) for bit in BITS for h in manchester.HALF_BITS[bit]))
     print(f"carrier_mv = {carrier_pp / 2 * 1e3:.4f}")

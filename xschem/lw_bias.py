@@ -8,6 +8,7 @@ REPLICA_FINGERS = 1040
 STACK_DEVICES = 25
 RES_W, RES_L = 0.69, 87
 CORE_UNITS, VCM_UNITS = 1, 6
+TIMER_UNITS = 4
 
 sheet = Sheet("lw_bias", "xschem/lw_bias.py")
 for name, direction in (("vdd", "inout"), ("vss", "inout"), ("ib_det", "out"), ("ib_ota", "out"),
@@ -45,17 +46,43 @@ for index in range(VCM_UNITS):
 
 # PSEUDO-RESISTOR GATE BIAS
 # A stack of 25 unit fingers in series divides the core current by about 190, so the
-# replica needs fewer fingers for the pseudo-resistor's picoamps. vpr settles in about
+# replica needs fewer fingers for the pseudo-resistor's picoamps. vrep settles in about
 # 3 ms after power-up, because this current charges the replica gate.
 for index in range(STACK_DEVICES):
     source = "vdd" if index == 0 else f"np{index}"
-    drain = "vpr" if index == STACK_DEVICES - 1 else f"np{index + 1}"
+    drain = "vrep" if index == STACK_DEVICES - 1 else f"np{index + 1}"
     sheet.pfet(f"MP8_{index + 1}", d=drain, g="pg", s=source, b="vdd", w=1, l=4, note="1.3 nA stack, core finger")
-sheet.nfet("MNR", d="vpr", g="vpr", s="vcm", b="vcm", w=round(0.42 * REPLICA_FINGERS, 2), l=4,
+sheet.nfet("MNR", d="vrep", g="vrep", s="vcm", b="vcm", w=round(0.42 * REPLICA_FINGERS, 2), l=4,
            nf=REPLICA_FINGERS, note="replica of 0.42/4 pseudo-resistor fingers, 40 GOhm a pair")
 
+# POWER-ON RESET TIMER
+# CT hangs from vdd, so tm starts at vdd and a 1.3 nA sink drains it in 4 to 10 ms.
+# Reset is asserted by high nodes only, because the gmin and source steps of an
+# operating point pull every node low and must find the released state. The sink
+# copies a PMOS stack, because 1 um NMOS fingers at ng spread 3.5 times over corners.
+for index in range(STACK_DEVICES):
+    source = "vdd" if index == 0 else f"nt{index}"
+    drain = "ntd" if index == STACK_DEVICES - 1 else f"nt{index + 1}"
+    sheet.pfet(f"MPT_{index + 1}", d=drain, g="pg", s=source, b="vdd", w=1, l=4, note="1.3 nA stack, core finger")
+sheet.nfet("MND", d="ntd", g="ntd", s="vss", b="vss", w=1, l=4, note="timer mirror input")
+sheet.nfet("MNS", d="tm", g="ntd", s="vss", b="vss", w=1, l=4, note="timer sink, 1.3 nA")
+for index in range(TIMER_UNITS):
+    sheet.mim(f"CT_{index + 1}", top="vdd", bottom="tm", w=30, l=30, note="timer, 7 pF in all")
+sheet.pfet("MPI1", d="rst_b", g="tm", s="vdd", b="vdd", w=0.42, l=4, note="weak side, low threshold")
+sheet.nfet("MNI1", d="rst_b", g="tm", s="vss", b="vss", w=1, l=1, note="strong side, low threshold")
+sheet.nfet("MNF", d="tm", g="rst_b", s="vss", b="vss", w=0.42, l=1, note="snap and hold, minimum")
+sheet.pfet("MPI2", d="rst", g="rst_b", s="vdd", b="vdd", w=0.42, l=1, note="minimum inverter")
+sheet.nfet("MNI2", d="rst", g="rst_b", s="vss", b="vss", w=0.42, l=1, note="minimum inverter")
+
+# RESET OF VPR
+# During reset vpr sits about a threshold below vdd, where the pseudo-resistors tie vg
+# to out, and the replica is cut off to keep vcm free and let vrep settle. At release
+# vpr takes vrep. A PMOS pull-up kept the operating points of the benches from converging.
+sheet.nfet("MNU", d="vdd", g="rst", s="vpr", b="vss", w=0.42, l=1, note="pull-up, gate load only")
+sheet.nfet("MNP", d="vpr", g="rst_b", s="vrep", b="vss", w=0.42, l=1, note="pass for nA, off in reset")
+
 # WIRE LOADS
-for net in ("ng", "pg", "nr", "su", "vcm", "vpr", "ib_det", "ib_ota"):
+for net in ("ng", "pg", "nr", "su", "vcm", "vrep", "vpr", "tm", "rst", "rst_b", "ib_det", "ib_ota"):
     sheet.wire(f"CW_{net}", net, "vss", "5f")
 
 sheet.write(pathlib.Path(__file__).parent)

@@ -40,20 +40,27 @@ sheet.nfet("MKN", d="det_n", g="ib_det", s="vss", b="vss", w=75, l=20, nf=5, not
 # the drop across the bias resistor, which tracks vcm.
 sheet.nfet("MB", d="nbp", g="ib_det", s="vss", b="vss", w=15, l=20, nf=1, note="0.05 uA, 1/5 of the sinks")
 sheet.pfet("MP1", d="nbp", g="nbp", s="vdd", b="vdd", w=2, l=10, nf=1, note="bias mirror, long L")
-sheet.pfet("MP2", d="vbias", g="nbp", s="vdd", b="vdd", w=2, l=10, nf=1, note="bias mirror, long L")
+sheet.pfet("MP2", d="nbh", g="nbp", s="vdd", b="vdd", w=2, l=10, nf=1, note="bias mirror, long L")
+sheet.mim("CBP", top="vdd", bottom="nbp", w=20, l=20, note="holds the mirror off while vdd ramps")
+sheet.nfet("MH", d="nbh", g="nbh", s="vbias", b="vbias", w=4, l=0.5, note="level shift for MF, small Cgs")
+sheet.mim("CH", top="nbh", bottom="vss", w=20, l=20, note="keeps MF's Cgs from bootstrapping nbh")
 sheet.nfet("MG", d="vbias", g="vbias", s="nrb", b="nrb", w=round(FOLLOWER_W / 5, 2), l=FOLLOWER_L,
            nf=max(1, FOLLOWER_NF // 5), note="follower copy at 1/5 width")
 sheet.res("RB_1", p="nrb", m="nb1", b="vss", w=0.35, l=550, note="0.4 V at 0.05 uA")
 sheet.res("RB_2", p="nb1", m="vss", b="vss", w=0.35, l=550, note="0.4 V at 0.05 uA")
 
-# RFN FEED AND BYPASS
-sheet.res("RG", p="vbias", m="rfn", b="vss", w=0.35, l=136, note="bias feed, 1 MOhm")
+# RFN DRIVER AND BYPASS
+# rfn is driven by a follower and not through a resistor, because the coil ties it to
+# the generator's coupling capacitor (1 nF in the benches). MF pulls up hard at power-up
+# and then settles with nU_T C / I, about 0.4 ms. Its drop matches that of MH.
+sheet.nfet("MF", d="vdd", g="nbh", s="rfn", b="rfn", w=8, l=0.5, nf=2, note="rfn follower, two MH fingers at 0.1 uA")
+sheet.nfet("MKF", d="rfn", g="ib_det", s="vss", b="vss", w=30, l=20, nf=2, note="0.1 uA, sets the settling time")
 for index in range(BYPASS_UNITS):
     sheet.mim(f"CB_{index + 1}", top="rfn", bottom="vss", w=30, l=30, note="rfn bypass, 91 pF")
 
 # WIRE LOADS
 for net, farads in (("rfp", "20f"), ("rfn", "20f"), ("det_p", "10f"), ("det_n", "10f"), ("ib_det", "5f"),
-                    ("vbias", "5f"), ("nbp", "5f")):
+                    ("vbias", "5f"), ("nbh", "5f"), ("nbp", "5f")):
     sheet.wire(f"CW_{net}", net, "vss", farads)
 
 sheet.write(pathlib.Path(__file__).parent)

@@ -28,6 +28,13 @@ Failures met while building the first cut of the receiver, with their cause and 
 - **Offset.** A 4 um2 input pair with 1/0.3 latch PMOS gave an offset sigma of 5.5 mV, of which the latch PMOS gave about 2.4 mV. With 8 um2 pair devices and 2/0.5 latch PMOS it is 3.6 mV (32 seeds at tt, scratch offset ramp), against the 3 mV of the budget.
 - **Leakage of the tmux inverter.** At L = 0.15 um it leaked 32 nA at ff_hot with tmode high. L = 0.5 um removed it.
 
+## Power-up
+
+- **vg left far from the outputs after power-up.** The powerup bench (tt, supply ramp of 1 us) found each OTA input 102 mV below its output 10 ms after the ramp, and a longer scratch run had vg settling 250 mV above the outputs by 60 ms, while the .op of the same circuit had vg equal to out. The detector's gate bias on rfn took about 40 ms to settle, because the coil ties rfn to the bench's 1 nF coupling capacitor, which the 0.05 uA gate-bias branch charged at about 45 V/s. det_p and det_n rose with rfn and lifted vg through Cin, and the pseudo-resistors, which pass at most about 0.65 pA, slew vg's 11.5 pF at only about 57 mV/s. Two fixes: rfn is now driven by a source follower with a 0.1 uA sink, which settles within 2.8 ms at every corner, and a power-on reset in lw_bias holds vpr about one threshold below vdd for 4 to 10 ms, so the pseudo-resistors tie vg to out while everything settles. The bench then reads -1.0 to -0.4 mV at every corner and ramp (scratch runs with signoff sim).
+- **Overshoot of the first rfn follower.** rfn went to 0.93 to 1.02 V against 0.81 V and then took milliseconds to come down. The PMOS mirror gate started at 0 V during the ramp, so its branch dumped microamps into the follower's gate node, and a large follower bootstrapped that node through its Cgs. A MIM from vdd to the mirror gate, a smaller follower and level shifter (L = 0.5 um) and a capacitor on the gate node removed it.
+- **Operating points that would not converge.** With a PMOS pull-up on vpr, and in a first version where a low timer node meant reset, the .op of bba_ac failed in gmin and source stepping and fell back to a transient operating point with vg 576 mV off and a gain of 5.9 dB. It converged once every node that asserts the reset rests high: the timer capacitor hangs from vdd and is drained by a 1.3 nA sink, and the pull-up is an NMOS with its body on vss.
+- **Timer spread.** A timer sink made of a stack of 1 um NMOS fingers released at 3.8 to 13.4 ms over the corners. Copying the bias core's PMOS unit stack through an NMOS mirror narrowed it to 4.0 to 10.0 ms.
+
 ## Benches
 
 - **Threshold bench time.** The first threshold bench read 20 decisions a probe and then counted 200 clocks at the amplitude found. One probe of 250 us took about a minute, because a maximum step of 20 ns set most time points, and the 200-clock count would have taken about ten. With a 200 ns maximum step and two decisions a probe, read 40 us after the square's edge, a sample takes about two minutes. The tester's 200-clock count is left to the test-mode controller's bench.
