@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all schematics netlists test check demo clean
+.PHONY: all schematics schematics-fresh netlists test check demo clean
 .PRECIOUS: xschem/%.sch xschem/%.sym
 all: netlists
 
@@ -14,6 +14,13 @@ schematics: $(CELLS:%=xschem/%.sch)
 
 xschem/%.sch xschem/%.sym: xschem/%.py tools/schgen.py
 	$(PYTHON) $<
+
+# The committed schematics must be what their scripts type out now.
+schematics-fresh:
+	rm -rf build/regen && mkdir -p build/regen/xschem build/regen/tools
+	cp tools/schgen.py build/regen/tools/ && cp xschem/*.py build/regen/xschem/
+	for script in build/regen/xschem/*.py; do $(PYTHON) $$script || exit 1; done
+	diff -r -q -x '*.py' -x '__pycache__' build/regen/xschem xschem
 
 # NETLISTS FROM THE SCHEMATICS
 netlists: $(NETLISTS)
@@ -28,7 +35,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF, EVERY CONFIGURATION
-check: netlists test
+check: schematics-fresh netlists test
 	@test -n "$(CONFIGS)"
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
