@@ -76,8 +76,8 @@ Second review
    * - S1
      - A 2 pF bypass beside a 3.6 pF follower gate splits a floating tank's carrier 61/39 between rfp and rfn, which cuts the step to about a fifth.
      - high
-     - Followers of 240 um2 (0.81 pF) and a 91 pF bypass, about 110 times one follower's gate.
-     - det bench at every corner: rfn_ratio_pct under 5% and row det_step_10mv (at least 0.6 mV at tt).
+     - Followers of 240 um2 (about 0.8 pF) and a 91 pF bypass, about 110 times one follower's gate; the bench's tank is tuned to the pins.
+     - det bench at every corner: row det_rfn_ratio (under 5%) and row det_step_10mv (at least 0.6 mV at tt).
    * - S2
      - At power-up the input pair can sit off while both outputs rail, and vg recovers only at the pseudo-resistor's pA.
      - high

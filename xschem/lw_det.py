@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 from schgen import Sheet
 
-FOLLOWER_W, FOLLOWER_L, FOLLOWER_NF = 120, 2, 12
+FOLLOWER_W, FOLLOWER_L, FOLLOWER_NF = 240, 1, 24
 FILTER_UNITS = 11
 BYPASS_UNITS = 50
 
@@ -17,7 +17,7 @@ for name, direction in (("vdd", "inout"), ("vss", "inout"), ("rfp", "in"), ("rfn
 # Each follower sits in its own isolated p-well with the body on its source, so the
 # subthreshold step is n U_T ln I0(A / n U_T) and not 1/n of it.
 sheet.nfet("MS", d="vdd", g="rfp", s="det_p", b="det_p", w=FOLLOWER_W, l=FOLLOWER_L, nf=FOLLOWER_NF,
-           note="signal follower, small Cgg against the filter")
+           note="signal follower, L 1 for the step, 240 um2")
 sheet.nfet("MR", d="vdd", g="rfn", s="det_n", b="det_n", w=FOLLOWER_W, l=FOLLOWER_L, nf=FOLLOWER_NF,
            note="replica follower, as MS")
 

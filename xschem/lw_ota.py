@@ -11,8 +11,7 @@ for name, direction in (("vdd", "inout"), ("vss", "inout"), ("vg_p", "in"), ("vg
 
 def mirror(name, drain, units, note):
     """PMOS current source of repeated 0.25 uA units on the ib_ota gate line."""
-    # Whole instances and not fingers, because the kit's pfet_01v8 gives a different current
-    # per finger for each nf.
+    # Whole instances and not fingers, so that every source is an exact copy of the reference unit.
     for index in range(1, units + 1):
         sheet.pfet(f"{name}_{index}", d=drain, g="ib_ota", s="vdd", b="vdd", w=2.5, l=2, note=note)
 

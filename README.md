@@ -11,7 +11,7 @@ Lugwake is an always-on 13.56 MHz on-off-keyed wake-up receiver IP for a low-pow
   lw_bias --> ib_det, ib_ota, vcm, vpr
 ```
 
-A square-law detector of two NMOS source followers in isolated p-wells turns the carrier's envelope into a step of about 0.58 mV at 10 mV (det bench at tt). A capacitively coupled, fully differential amplifier (Cin/Cf = 100, NMOS pseudo-resistor bias) gains it by 100, and a PMOS-input StrongARM comparator with a NOR latch slices it at 100 kHz. A beta-multiplier reference biases the chain, and its power-on reset holds the pseudo-resistors on for 4 to 10 ms after the supply comes up, so that the amplifier inputs settle with the chain. In test mode, transmission gates put the tester's pins tp/tn on the amplifier input in place of the detector.
+A square-law detector of two NMOS source followers in isolated p-wells turns the carrier's envelope into a step of about 0.61 mV at 10 mV (det bench at tt). A capacitively coupled, fully differential amplifier (Cin/Cf = 100, NMOS pseudo-resistor bias) gains it by 100, and a PMOS-input StrongARM comparator with a NOR latch slices it at 100 kHz. A beta-multiplier reference biases the chain, and its power-on reset holds the pseudo-resistors on for 4 to 10 ms after the supply comes up, so that the amplifier inputs settle with the chain. In test mode, transmission gates put the tester's pins tp/tn on the amplifier input in place of the detector.
 
 ## Status
 
@@ -30,17 +30,17 @@ Figures from `signoff run signoff/lugwake.toml` on 2026-12-25 (whole run, tt, ss
 | High -3 dB point | above 10 kHz | 18.4 kHz | ss_cold | 18.4 to 31.7 k | met, schematic |
 | DM phase margin, comparator load | at least 55 deg | 89.5 deg | ss_cold | 89.5 to 90.3 | met, schematic |
 | CM phase margin, comparator load | at least 45 deg | 56.4 deg | ss_cold | 56.4 to 64.5 | met, schematic |
-| Input noise, 200 Hz to 10 kHz (.noise) | at most 20 uVrms | 17.5 uVrms | ss_hot | 13.7 to 17.5 | met, schematic |
+| Input noise, 200 Hz to 10 kHz (.noise) | at most 20 uVrms | 17.3 uVrms | ss_hot | 13.6 to 17.3 | met, schematic |
 | Trip threshold, mean and 3 sigma | within 0.4 mV | 0.129 mV | tt, 30 samples | -0.115 to 0.129 | met, schematic |
 | Power, idle, clocked | at most 40 uW | 22.0 uW | tt | | met, schematic |
 | Reference after supply ramp | 0.95 to 1.05 | 1.000 | ramps of 1 and 1000 us | 1.000 | met, schematic |
-| Detector step, 10 mV (own row) | at least 0.6 mV | 0.583 mV | tt | | open |
-| Detector step, 20 mV (own row) | at least 1.5 mV | 1.92 mV | ff_hot | 1.92 to 2.95 | met, schematic |
-| rfn carrier over rfp (own row) | at most 5% | 0.82% | ff_hot | 0.63 to 0.82 | met, schematic |
-| vg - out after power-up (own row) | within 5 mV | -1.03 mV | ff_hot | -1.03 to -0.41 | met, schematic |
+| Detector step, 10 mV (own row) | at least 0.6 mV | 0.612 mV | tt | | met, schematic |
+| Detector step, 20 mV (own row) | at least 1.5 mV | 2.03 mV | ff_hot | 2.03 to 3.07 | met, schematic |
+| rfn carrier over rfp (own row) | at most 5% | 0.83% | ff_hot | 0.64 to 0.83 | met, schematic |
+| vg - out after power-up (own row) | within 5 mV | -1.05 mV | ff_hot | -1.05 to -0.41 | met, schematic |
 | Model and controller rows | | | | | not built |
 
-The noise is .noise of the front end with the comparator's clock held, since ngspice has no periodic noise analysis, and the kit's poly resistors are silent in it (see the design notes). The stretch row on the detector step at 12 mV (at least 0.8 mV) reads 0.70 mV at ff_hot.
+The noise is .noise of the front end with the comparator's clock held, since ngspice has no periodic noise analysis, and the kit's poly resistors are silent in it (see the design notes). The stretch row on the detector step at 12 mV (at least 0.8 mV) reads 0.74 mV at ff_hot.
 
 ## Blocks
 

@@ -9,13 +9,14 @@ Failures met while building the first cut of the receiver, with their cause and 
 - **rfn bypass set by the tank.** Before the tank was tuned, it looked inductive (about 3 kOhm) at 13.56 MHz, so holding the rfn carrier under 5% needed about 80 pF. The bypass is 91 pF, and the filter capacitors return to rfn, so at baseband their coupling through rfn is common mode.
 - **Tank tuning.** With Ctune at 10 pF the rfn carrier was 3.7% of rfp (AC run of the whole receiver at tt). Trimming Ctune to 13 pF for resonance with the pins brought it to 0.8%, and the det bench to 0.72%.
 - **Numerical rectification error.** The detector step is a DC shift of under a millivolt on a node near 0.43 V. With ngspice's default reltol of 1e-3 the step in the wake bench's steady run scattered from 0.46 to 0.57 mV as the time step changed. With reltol = 1e-4 it settled within 1% of the 1e-5 value (0.57 mV), for maximum steps from 2 to 8 ns. Every run now uses reltol = 1e-4.
+- **Detector step short of 0.6 mV.** With 120/2 um followers the det bench read 0.583 mV at 10 mV (tt), against 0.65 mV for the ideal law at the kit's n of about 1.49. At the same current the step fell with longer channels and with larger gates: 0.551 mV at 120/4, 0.575 at 240/2, 0.583 at 120/2, 0.590 at 30/1, 0.604 at 60/1, 0.613 at 120/1 and 0.612 at 240/1 (det bench at tt, scratch copies). Smaller gates raised the detector's flicker noise, so 60/1 read 20.05 uVrms at ss_hot in bba_noise, over the limit. We took 240/1 in 24 fingers, which keeps the 240 um2 of gate and reads 17.3 uVrms at ss_hot.
 - **Trapezoidal ringing** showed on the sensed currents of the start-up bench, which uses gear integration.
 - **An operating point finds the started state by itself.** Even with the start-up device removed, .op converged to the running core, so it cannot show start-up. The start-up bench takes its reference from an .op with a nodeset near the running core and refuses a reference drop under 10 mV, and its transient starts from a ramp at 0 V.
 - **res_xhigh_po is slow.** It took about three quarters of the det bench's CPU time. Fewer, longer resistor units were used.
 
 ## Amplifier
 
-- **PMOS fingers.** In a scratch run, a pfet_01v8 of W = 10 um in four fingers carried 0.182 uA where four separate W = 2.5 um devices carried 0.236 uA at the same V_SG. The mirrors built with fingers then gave 0.31 uA in place of 0.25 uA, the sinks ran at 2.42 uA, the output CM sat at 0.467 V and f_low fell to 6.9 Hz. Every PMOS ratio is now built from repeated identical instances. Whether that scratch run lacked the hsa setting above was not checked.
+- **PMOS fingers.** In a scratch run, a pfet_01v8 of W = 10 um in four fingers carried 0.182 uA where four separate W = 2.5 um devices carried 0.236 uA at the same V_SG. The mirrors built with fingers then gave 0.31 uA in place of 0.25 uA, the sinks ran at 2.42 uA, the output CM sat at 0.467 V and f_low fell to 6.9 Hz. Every PMOS ratio is now built from repeated identical instances. A later check with the kit expressions that the schematics use (W = 10 um in four fingers against one 2.5 um device, V_SG = 0.9 V, V_SD = 1.0 V) gave exactly four times the current with and without hsa, so the cause of the first reading is not known.
 - **Loop probe sign.** The first orientation of the current injection gave pm_cm = -68 deg at 22 MHz. Middlebrook's combination was derived again and checked against a toy loop with a known gain, and the script now matches the analytic result (157.35 kHz, 98.63 deg).
 - **Phase unwrapping.** A phase unwrapped from low frequency reads a loop of swapped sign as +268 deg, which would pass. The margin is folded into (-180, 180], so such a loop reads about -92 deg and fails. A test covers it.
 - **f_low follows the CM match.** The CMFB leaves the output CM 4 to 11 mV below vcm. The pseudo-resistor gate drive is taken against the middle node, which sits at the output CM, so every 10 mV moves f_low by about 1.3 times.
