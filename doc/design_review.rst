@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each finding is kept here with the case that showed it, its fix and the test or run that covers it. "Pending" names the part of the work that will bring the test, and every such item is on the sign-off's open list.
+The plan was reviewed before design work against the requirements alone, and a second set of cases came from a later reading of the plan, in which nothing was simulated. Each finding is kept here with the case that showed it, its fix and the test or run that covers it. "Pending" names the part of the work that will bring the test, and every such item is on the sign-off's open list.
 
 First review
 ------------
