@@ -17,7 +17,7 @@ Vlow low 0 0
 Rmode low tmode 10k
 Rclock low clk 1k
 
-* The window covers the power-on reset, which releases vpr after 5 to 11 ms, and
+* The window covers the power-on reset, which releases vpr after 4 to 10 ms, and
 * about 5 ms of settling after it.
 .option method=gear
 .tran 1u {ramp_us*1u + 15m} 0 50u uic
