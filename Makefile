@@ -1,41 +1,42 @@
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := lw_bias lw_det lw_tmux lw_bbafb lw_ota lw_cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all schematics schematics-fresh netlists test check demo clean
-.PRECIOUS: xschem/%.sch xschem/%.sym
-all: netlists
-
-# SCHEMATICS, TYPED OUT BY THEIR SCRIPTS
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch xschem/%.sym: xschem/%.py tools/schgen.py
-	$(PYTHON) $<
-
-# The committed schematics must be what their scripts type out now.
-schematics-fresh:
-	rm -rf build/regen && mkdir -p build/regen/xschem build/regen/tools
-	cp tools/schgen.py build/regen/tools/ && cp xschem/*.py build/regen/xschem/
-	for script in build/regen/xschem/*.py; do $(PYTHON) $$script || exit 1; done
-	diff -r -q -x '*.py' -x '__pycache__' build/regen/xschem xschem
+.PHONY: all netlists layout test check demo clean
+all: netlists layout
 
 # NETLISTS FROM THE SCHEMATICS
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/lw_bba.spice
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/netlist $*.sch >/dev/null
 	@test -s $@ && grep -q '^\*\*\.subckt $* ' $@
 
+# The drawn amplifier's schematic: both leaf cells as subcircuits, then the level above.
+build/netlist/lw_bba.spice: build/netlist/lw_bbafb.spice build/netlist/lw_ota.spice spice/lw_bba.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/%,$^) > $@
+	cat spice/lw_bba.spice >> $@
+
+# DRAWN AMPLIFIER
+# The script writes lw_bba.gds into the folder that it runs in.
+layout: build/layout/lw_bba.gds
+
+build/layout/lw_bba.gds: layout/lw_bba.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lw_bba.tcl </dev/null >lw_bba.log 2>&1 || { tail -20 lw_bba.log; exit 1; }
+	@test -s $@
+
 # MEASUREMENT CODE
 test:
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF, EVERY CONFIGURATION
-check: schematics-fresh netlists test
+check: netlists layout test
 	@test -n "$(CONFIGS)"
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

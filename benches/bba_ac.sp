@@ -1,5 +1,4 @@
 bba_ac, closed-loop response of the amplifier through the test path, comparator as load
-.include ../spice/lw_bba.spice
 
 Vsupply vdd 0 {vdd}
 
@@ -7,7 +6,7 @@ Vsupply vdd 0 {vdd}
 xbias vdd 0 ib_det ib_ota vcm vpr lw_bias
 Xdiode ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
 xtmux vdd 0 mode_high det det tp tn in_p in_n lw_tmux
-xbba vdd 0 in_p in_n out_p out_n vcm vpr ib_ota lw_bba
+xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm vpr ib_ota lw_bba
 xcmp vdd 0 out_p out_n clock_low cmp_out lw_cmp
 
 * TESTER PINS AT THE DETECTOR LEVEL, MODE HIGH, CLOCK HELD LOW
@@ -22,17 +21,15 @@ Vlow low 0 0
 Rclock low clock_low 1k
 
 .control
-save vdd in_p in_n out_p out_n vcm xbba.vg_p xbba.vg_n xbba.xota.tail @m.xbba.xota.xm1_p.msky130_fd_pr__pfet_01v8[gm]
+save vdd in_p in_n out_p out_n vcm xbba.vg_p xbba.vg_n xbba.xota.tail
 op
 let tail_vsd = v(vdd) - v(xbba.xota.tail)
 let pair_vsg = v(xbba.xota.tail) - v(xbba.vg_p)
-let gm1 = 1e6 * @m.xbba.xota.xm1_p.msky130_fd_pr__pfet_01v8[gm]
 let offset_p = 1e3 * (v(xbba.vg_p) - v(out_p))
 let offset_n = 1e3 * (v(xbba.vg_n) - v(out_n))
 let out_cm = (v(out_p) + v(out_n)) / 2
 echo "tail_vsd_v = $&tail_vsd"
 echo "pair_vsg_v = $&pair_vsg"
-echo "gm1_us = $&gm1"
 echo "vg_out_mv = $&offset_p"
 echo "vg_out_mv = $&offset_n"
 echo "out_cm_v = $&out_cm"

@@ -1,5 +1,4 @@
 bba_loop, DM and CM loop gain of the amplifier by double injection at the OTA outputs
-.include ../spice/lw_bba.spice
 
 Vsupply vdd 0 {vdd}
 
@@ -14,10 +13,9 @@ Rhigh high mode_high 10k
 Vlow low 0 0
 Rclock low clock_low 1k
 
-* AMPLIFIER WITH THE PROBE BETWEEN OTA OUTPUTS (x) AND THEIR LOADS (y)
-* The CMFB senses the y side, so one probe pair breaks the DM and the CM loop alike.
-xfb vdd 0 in_p in_n vg_p vg_n out_p out_n vpr lw_bbafb
-xota vdd 0 vg_p vg_n ox_p ox_n out_p out_n vcm ib_ota lw_ota
+* AMPLIFIER WITH THE PROBE BETWEEN OTA OUTPUTS (ox) AND THE FED-BACK SIDE (out)
+* The CMFB senses the fed-back side, so one probe pair breaks the DM and the CM loop alike.
+xbba vdd 0 in_p in_n ox_p ox_n out_p out_n vcm vpr ib_ota lw_bba
 Vinj_p out_p ox_p dc 0 ac 0
 Vinj_n out_n ox_n dc 0 ac 0
 Iinj_p 0 ox_p dc 0 ac 0

@@ -1,5 +1,4 @@
 power, whole receiver idle with the comparator clocked
-.include ../spice/lw_bba.spice
 .include ../spice/lw_afe.spice
 .include rf_link.sp
 

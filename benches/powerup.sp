@@ -1,5 +1,4 @@
 powerup, amplifier inputs and outputs after a supply ramp from 0 V
-.include ../spice/lw_bba.spice
 .include ../spice/lw_afe.spice
 .include rf_link.sp
 .param ramp_us=1

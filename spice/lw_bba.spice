@@ -1,6 +1,7 @@
-* The CMFB senses the outputs through cms_p/cms_n, tied to out_p/out_n only at this level so
-* that the loop bench can break both loops at the OTA outputs.
-.subckt lw_bba vdd vss in_p in_n out_p out_n vcm vpr ib_ota
-xfb vdd vss in_p in_n vg_p vg_n out_p out_n vpr lw_bbafb
-xota vdd vss vg_p vg_n out_p out_n out_p out_n vcm ib_ota lw_ota
+* LUGWAKE BASEBAND AMPLIFIER, DRAWN AS ONE CELL
+* The OTA outputs (out_p/out_n) and the fed-back side (fb_p/fb_n: Cf, pseudo-resistors and
+* CMFB sense) are separate ports. lw_afe ties them, and bba_loop breaks both loops between them.
+.subckt lw_bba vdd vss in_p in_n out_p out_n fb_p fb_n vcm vpr ib_ota
+xfb vdd vss in_p in_n vg_p vg_n fb_p fb_n vpr lw_bbafb
+xota vdd vss vg_p vg_n out_p out_n fb_p fb_n vcm ib_ota lw_ota
 .ends lw_bba

@@ -36,7 +36,7 @@ def parameter(name, default=None):
 def preamble():
     """Models, corner and cells, then the hand-written levels above the leaf cells."""
     lines = [f'.include "{environment("SIGNOFF_HEADER")}"', f'.include "{environment("SIGNOFF_NETLIST")}"']
-    lines += [f'.include "{ROOT / path}"' for path in ("spice/lw_bba.spice", "spice/lw_afe.spice", "benches/rf_link.sp")]
+    lines += [f'.include "{ROOT / path}"' for path in ("spice/lw_afe.spice", "benches/rf_link.sp")]
     return "\n".join(lines)
 
 
