@@ -44,6 +44,8 @@ check: netlists layout test
 	done
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
+include sweeps/sweeps.mk
+
 # WAKE AT TYPICAL AND 10 MV
 demo: netlists
 	signoff sim signoff/lugwake.toml wake --corner tt --at carrier_mv=10

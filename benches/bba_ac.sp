@@ -21,7 +21,7 @@ Vlow low 0 0
 Rclock low clock_low 1k
 
 .control
-save vdd in_p in_n out_p out_n vcm xbba.vg_p xbba.vg_n xbba.xota.tail
+save vdd in_p in_n out_p out_n vcm vpr xbba.vg_p xbba.vg_n xbba.xota.tail
 op
 let tail_vsd = v(vdd) - v(xbba.xota.tail)
 let pair_vsg = v(xbba.xota.tail) - v(xbba.vg_p)
@@ -34,6 +34,7 @@ echo "vg_out_mv = $&offset_p"
 echo "vg_out_mv = $&offset_n"
 echo "out_cm_v = $&out_cm"
 echo "vcm_v = $&v(vcm)"
+echo "vpr_v = $&v(vpr)"
 
 ac dec 40 0.1 10meg
 let gain = db(v(out_p, out_n) / v(in_p, in_n))

@@ -1,0 +1,67 @@
+# RUNS OUTSIDE CI
+# Each run prints its bench's figure line into build/sweeps/NAME.txt. The results, with the
+# command that made them, are kept in doc/crossings.md and doc/design_review.rst.
+SWEEP := signoff sim sweeps/sweeps.toml -j 2
+SWEEPS := build/sweeps
+
+.PHONY: review-runs gmin plain-resistors nulling well-leak
+
+review-runs: gmin plain-resistors nulling well-leak
+
+$(SWEEPS):
+	mkdir -p $@
+
+# R5: f_low with gmin at 1e-12 and 1e-15
+gmin: netlists layout | $(SWEEPS)
+	for corner in tt ff_hot; do for gmin in 1e-12 1e-15; do \
+	  $(SWEEP) bba_ac --corner $$corner -D gmin=$$gmin --out $(SWEEPS)/gmin_$${corner}_$$gmin \
+	    | grep '^bba_ac' | sed "s/^/gmin=$$gmin /" || exit 1; \
+	done; done | tee $(SWEEPS)/gmin.txt
+	test $$(grep -c f_low_hz $(SWEEPS)/gmin.txt) -eq 4
+
+# F4: the bias and detector resistors as plain resistors of the kit's value, which make noise
+plain-resistors: netlists layout | $(SWEEPS)
+	for cell in lw_bias lw_det; do \
+	  sed "s/ sky130_fd_pr__res_xhigh_po / res_plain_$$cell /" build/netlist/$$cell.spice | sed '/^\.end$$/d' > $(SWEEPS)/$${cell}_plain.spice; \
+	  sed "s/res_xhigh_plain/res_plain_$$cell/" sweeps/plain_res.spice >> $(SWEEPS)/$${cell}_plain.spice; \
+	done
+	{ $(SWEEP) bba_noise --corner ss_hot --out $(SWEEPS)/noise_kit | grep '^bba_noise' | sed 's/^/kit resistors /'; \
+	  $(SWEEP) bba_noise --corner ss_hot -D bias=$(SWEEPS)/lw_bias_plain.spice -D detector=$(SWEEPS)/lw_det_plain.spice \
+	    --out $(SWEEPS)/noise_plain | grep '^bba_noise' | sed 's/^/plain resistors /'; } | tee $(SWEEPS)/plain-resistors.txt
+	test $$(grep -c in_uvrms $(SWEEPS)/plain-resistors.txt) -eq 2
+
+# F3: the nulling device against 1/gm2, and the CM margin with it shorted by a wide device
+nulling: netlists | $(SWEEPS)
+	sed -E 's/^(XMZ_[PN]) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__nfet_01v8 .*/\1 \2 vdd \4 \5 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10/' \
+	  build/netlist/lw_bba.spice > $(SWEEPS)/lw_bba_shorted.spice
+	test $$(grep -c '^XMZ_[PN] .* vdd .* W=100' $(SWEEPS)/lw_bba_shorted.spice) -eq 2
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	  $(SWEEP) nulling --corner $$corner --schematic --out $(SWEEPS)/nulling_$$corner | grep '^nulling'; \
+	  $(SWEEP) bba_loop --corner $$corner --schematic --out $(SWEEPS)/loop_$$corner | grep '^bba_loop'; \
+	  $(SWEEP) bba_loop --corner $$corner --schematic -D amplifier=$(SWEEPS)/lw_bba_shorted.spice \
+	    --out $(SWEEPS)/shorted_$$corner | grep '^bba_loop' | sed 's/^/nulling shorted /'; \
+	done | tee $(SWEEPS)/nulling.txt
+	test $$(grep -c pm_cm_deg $(SWEEPS)/nulling.txt) -eq 8
+
+# F2: the pseudo-resistor p-well's diode to its deep n-well, on vdd and on vcm, at the hot corners.
+# vpr, vcm and the output level come from bba_ac at the same corner. The pair alone is settled
+# by a transient with the well on vdd; on vcm the diode's model stops ngspice's transient near zero
+# bias, so the diode alone gives its current at the vcm - out offset, which bounds the shift.
+WELL_AREA := 20
+WELL_PERIMETER := 18
+well-leak: netlists layout | $(SWEEPS)
+	for corner in ff_hot ss_hot; do \
+	  line=$$($(SWEEP) bba_ac --corner $$corner --out $(SWEEPS)/leak_ac_$$corner | grep '^bba_ac'); \
+	  out=$$(echo "$$line" | grep -o 'out_cm_v=[0-9.]*' | cut -d= -f2); \
+	  vcm=$$(echo "$$line" | grep -o 'vcm_v=[0-9.]*' | cut -d= -f2); \
+	  vpr=$$(echo "$$line" | grep -o 'vpr_v=[0-9.]*' | cut -d= -f2); \
+	  vdd=$$(grep -A3 "name = \"$$corner\"" sweeps/sweeps.toml | grep -o 'vdd = [0-9.]*' | cut -d' ' -f3); \
+	  test -n "$$out" -a -n "$$vcm" -a -n "$$vpr" -a -n "$$vdd" || exit 1; \
+	  $(SWEEP) well_leak --corner $$corner -D gmin=1e-15 --at well_area=$(WELL_AREA) --at well_perimeter=$(WELL_PERIMETER) \
+	    --at well_v=$$vdd --at vpr_v=$$vpr --at out_v=$$out --out $(SWEEPS)/leak_vdd_$$corner | grep '^well_leak'; \
+	  for well in $$vdd $$vcm; do \
+	    $(SWEEP) well_diode --corner $$corner -D gmin=1e-15 --at well_area=$(WELL_AREA) --at well_perimeter=$(WELL_PERIMETER) \
+	      --at well_v=$$well --at out_v=$$out --out $(SWEEPS)/diode_$${corner}_$$well | grep '^well_diode'; \
+	  done; \
+	done | tee $(SWEEPS)/well-leak.txt
+	test $$(grep -c leak_pa $(SWEEPS)/well-leak.txt) -eq 6
