@@ -6,7 +6,7 @@ SWEEPS := build/sweeps
 
 .PHONY: review-runs gmin plain-resistors nulling well-leak
 
-review-runs: gmin plain-resistors nulling well-leak
+review-runs: gmin plain-resistors nulling well-leak tmode brownout swing
 
 $(SWEEPS):
 	mkdir -p $@
@@ -65,3 +65,58 @@ well-leak: netlists layout | $(SWEEPS)
 	  done; \
 	done | tee $(SWEEPS)/well-leak.txt
 	test $$(grep -c leak_pa $(SWEEPS)/well-leak.txt) -eq 6
+
+# CROSSINGS
+# Each block's shortest bench where the specification's ranges cross: slow and cold, fast and hot
+# at the low supply, passives against transistors, and the poly resistors scaled by the kit's
+# temperature coefficient, which ngspice drops (tc1 = -2.47e-3, tc2 = 2.7e-6 about 25 C).
+CROSS_CORNERS := ss_cold ff_hot_low_supply ff_passives_high ss_passives_low
+CROSS_BENCHES := startup det bba_ac bba_loop cmp_hold
+TC_RUNS := ss_cold:1.172 ss_hot:0.861 ff_hot:0.861
+TC_BENCHES := startup det bba_ac bba_loop
+CROSSINGS := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),$(SWEEPS)/crossings/$(corner).$(bench).txt)) \
+  $(foreach run,$(TC_RUNS),$(foreach bench,$(TC_BENCHES),$(SWEEPS)/crossings/tc_$(subst :,_,$(run)).$(bench).txt))
+
+.PHONY: crossings
+crossings: $(CROSSINGS)
+	cat $^ > $(SWEEPS)/crossings.txt
+	@cat $(SWEEPS)/crossings.txt
+
+$(SWEEPS)/crossings/%.txt: netlists layout
+	@mkdir -p $(@D)
+	corner=$(word 1,$(subst ., ,$*)); bench=$(word 2,$(subst ., ,$*)); variant=""; \
+	case $$corner in tc_*) \
+	  scale=$${corner##*_}; corner=$${corner#tc_}; corner=$${corner%_*}; \
+	  for cell in lw_bias lw_det; do \
+	    python3 sweeps/scale_res.py build/netlist/$$cell.spice $$scale > $(SWEEPS)/crossings/$$cell.$$scale.spice || exit 1; \
+	  done; \
+	  variant="-D bias=$(SWEEPS)/crossings/lw_bias.$$scale.spice -D detector=$(SWEEPS)/crossings/lw_det.$$scale.spice";; \
+	esac; \
+	$(SWEEP) -j 1 $$bench --corner $$corner $$variant --out $(SWEEPS)/crossings/$*.run > $(SWEEPS)/crossings/$*.log 2>&1; \
+	grep "^$$bench " $(SWEEPS)/crossings/$*.log | sed "s/^/$* /" > $@.part && test -s $@.part && mv $@.part $@ \
+	  || { tail -3 $(SWEEPS)/crossings/$*.log; exit 1; }
+
+# R9 AND POWER-ON RESET
+# Test-mode entry and exit with the pins at 0.4 V (about the detector level) and 0.6 V; supply
+# dips to 0.3, 0.5 and 0.8 V for 1 ms, and slow decays over 50 ms to 0 and to 0.5 V.
+.PHONY: tmode brownout swing
+tmode: netlists layout | $(SWEEPS)
+	for level in 0.4 0.6; do \
+	  $(SWEEP) tmode --corner tt --at pin_level=$$level --out $(SWEEPS)/tmode_$$level | grep '^tmode'; \
+	done | tee $(SWEEPS)/tmode.txt
+	test $$(grep -c exit_recovery_ms $(SWEEPS)/tmode.txt) -eq 2
+
+BROWNOUTS := 0.3:0.001 0.5:0.001 0.8:0.001 0:50 0.5:50
+brownout: netlists layout | $(SWEEPS)
+	for corner in tt ss_cold ff_hot; do for dip in $(BROWNOUTS); do \
+	  $(SWEEP) brownout --corner $$corner --at dip_v=$${dip%:*} --at fall_ms=$${dip#*:} \
+	    --out $(SWEEPS)/brownout_$${corner}_$${dip/:/_} | grep '^brownout'; \
+	done; done | tee $(SWEEPS)/brownout.txt
+	test $$(grep -c por_restarted $(SWEEPS)/brownout.txt) -eq 15
+
+# R8: 50 ms of Manchester zeros at the 20 mV carrier's -40 C step on the test pins
+swing: netlists layout | $(SWEEPS)
+	for corner in ss_cold tt; do \
+	  $(SWEEP) swing --corner $$corner --out $(SWEEPS)/swing_$$corner | grep '^swing'; \
+	done | tee $(SWEEPS)/swing.txt
+	test $$(grep -c vg_cm_shift_mv $(SWEEPS)/swing.txt) -eq 2
