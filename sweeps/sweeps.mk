@@ -47,8 +47,9 @@ nulling: netlists | $(SWEEPS)
 # vpr, vcm and the output level come from bba_ac at the same corner. The pair alone is settled
 # by a transient with the well on vdd; on vcm the diode's model stops ngspice's transient near zero
 # bias, so the diode alone gives its current at the vcm - out offset, which bounds the shift.
-WELL_AREA := 20
-WELL_PERIMETER := 18
+# The drawn p-well of one pair, inside its n-well ring: 10.47 by 3.305 um.
+WELL_AREA := 34.6
+WELL_PERIMETER := 27.6
 well-leak: netlists layout | $(SWEEPS)
 	for corner in ff_hot ss_hot; do \
 	  line=$$($(SWEEP) bba_ac --corner $$corner --out $(SWEEPS)/leak_ac_$$corner | grep '^bba_ac'); \
