@@ -70,13 +70,14 @@ well-leak: netlists layout | $(SWEEPS)
 # CROSSINGS
 # Each block's shortest bench where the specification's ranges cross: slow and cold, fast and hot
 # at the low supply, passives against transistors, and the poly resistors scaled by the kit's
-# temperature coefficient, which ngspice drops (tc1 = -2.47e-3, tc2 = 2.7e-6 about 25 C).
+# temperature coefficient, which ngspice drops (tc1 = -2.47e-3, tc2 = 2.7e-6 about 25 C, so
+# 1.172 times at -40 C and 0.861 times at 85 C).
 CROSS_CORNERS := ss_cold ff_hot_low_supply ff_passives_high ss_passives_low
 CROSS_BENCHES := startup det bba_ac bba_loop cmp_hold
-TC_RUNS := ss_cold:1.172 ss_hot:0.861 ff_hot:0.861
+TC_RUNS := ss_cold ss_hot ff_hot
 TC_BENCHES := startup det bba_ac bba_loop
 CROSSINGS := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),$(SWEEPS)/crossings/$(corner).$(bench).txt)) \
-  $(foreach run,$(TC_RUNS),$(foreach bench,$(TC_BENCHES),$(SWEEPS)/crossings/tc_$(subst :,_,$(run)).$(bench).txt))
+  $(foreach corner,$(TC_RUNS),$(foreach bench,$(TC_BENCHES),$(SWEEPS)/crossings/tc_$(corner).$(bench).txt))
 
 .PHONY: crossings
 crossings: $(CROSSINGS)
@@ -87,11 +88,11 @@ $(SWEEPS)/crossings/%.txt: netlists layout
 	@mkdir -p $(@D)
 	corner=$(word 1,$(subst ., ,$*)); bench=$(word 2,$(subst ., ,$*)); variant=""; \
 	case $$corner in tc_*) \
-	  scale=$${corner##*_}; corner=$${corner#tc_}; corner=$${corner%_*}; \
+	  corner=$${corner#tc_}; case $$corner in *cold) scale=1.172;; *) scale=0.861;; esac; \
 	  for cell in lw_bias lw_det; do \
-	    python3 sweeps/scale_res.py build/netlist/$$cell.spice $$scale > $(SWEEPS)/crossings/$$cell.$$scale.spice || exit 1; \
+	    python3 sweeps/scale_res.py build/netlist/$$cell.spice $$scale > $(SWEEPS)/crossings/$$cell.$*.spice || exit 1; \
 	  done; \
-	  variant="-D bias=$(SWEEPS)/crossings/lw_bias.$$scale.spice -D detector=$(SWEEPS)/crossings/lw_det.$$scale.spice";; \
+	  variant="-D bias=$(SWEEPS)/crossings/lw_bias.$*.spice -D detector=$(SWEEPS)/crossings/lw_det.$*.spice";; \
 	esac; \
 	$(SWEEP) -j 1 $$bench --corner $$corner $$variant --out $(SWEEPS)/crossings/$*.run > $(SWEEPS)/crossings/$*.log 2>&1; \
 	grep "^$$bench " $(SWEEPS)/crossings/$*.log | sed "s/^/$* /" > $@.part && test -s $@.part && mv $@.part $@ \
