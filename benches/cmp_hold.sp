@@ -56,6 +56,13 @@ save v(clk) v(out) i(Vsense)
 tran 0.1n 81u 0 20n
 
 * CLK TO OUT WHERE OUT CHANGES
+* A comparator that misses an edge prints -1 here and fails on its levels below.
+let delay1 = -1
+let delay2 = -1
+let delay4 = -1
+let delay5 = -1
+let delay6 = -1
+let delay8 = -1
 meas tran delay1 trig v(clk) val=0.9 td=0.9u rise=1 targ v(out) val=0.9 td=0.9u fall=1
 meas tran delay2 trig v(clk) val=0.9 td=10.9u rise=1 targ v(out) val=0.9 td=10.9u rise=1
 meas tran delay4 trig v(clk) val=0.9 td=30.9u rise=1 targ v(out) val=0.9 td=30.9u fall=1
