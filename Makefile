@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists layout test check demo clean
+.PHONY: all netlists layout layout-plot test check demo clean
 all: netlists layout
 
 # NETLISTS FROM THE SCHEMATICS
@@ -30,6 +30,10 @@ build/layout/lw_bba.gds: layout/lw_bba.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lw_bba.tcl </dev/null >lw_bba.log 2>&1 || { tail -20 lw_bba.log; exit 1; }
 	@test -s $@
+
+# The layout plot in doc/ is written by this target from the built GDS.
+layout-plot: build/layout/lw_bba.gds
+	$(PYTHON_EXE) tools/layout_plot.py $< doc/lw_bba_layout.png
 
 # MEASUREMENT CODE
 test:

@@ -24,7 +24,7 @@ First review
      - The pair's gm/I_D is 18 to 21 /V, not 27.6, so f_H falls to about 10 kHz at ss_cold with Cc = 2.3 pF.
      - high
      - Cc of 1.47 pF, sized from the ss_cold gm1.
-     - Row bba_f_high at every corner (ss_cold included); bba_ac prints gm1_us; bba_loop gives pm_cm_deg at ff_hot. On the schematic only until the amplifier is drawn.
+     - Row bba_f_high at every corner on the extracted amplifier; bba_loop gives pm_cm_deg at ff_hot; ``make nulling`` prints gm1 on the schematic; ``make crossings`` gives 14.5 kHz at ss_cold with the bias resistor scaled by its temperature coefficient.
    * - R3
      - A PMOS StrongARM into a NAND latch sets cmp_out to 1 in every reset half.
      - high
@@ -39,7 +39,7 @@ First review
      - Junctions on vg outweigh the pseudo-resistor's 0.65 pA and move vg by volts.
      - high
      - Balanced NMOS pseudo-resistor pairs with their p-well on the middle node.
-     - bba_ac prints vg_out_mv (row bba_vg_offset, within 2 U_T) at every corner. The gmin comparison at 1e-12 and 1e-15 is pending (runs outside CI).
+     - bba_ac prints vg_out_mv (row bba_vg_offset, within 2 U_T) at every corner. ``make gmin`` (extracted amplifier): f_low 48.5 and 47.9 Hz at tt, 104.1 and 103.1 Hz at ff_hot, for gmin of 1e-12 and 1e-15.
    * - R6
      - With the body on vss the follower rises by only U_T ln I0(A/nU_T), 0.49 mV at 10 mV.
      - medium
@@ -54,12 +54,12 @@ First review
      - A one-sided pseudo-resistor rectifies large swings and moves vg by about 70 mV at 1 mV/ms.
      - medium
      - The balanced pair of R5, whose I-V is odd.
-     - Pending: 50 ms of a 3.4 mV Manchester square on tp/tn at ss_cold, vg to move under 10 mV (run outside CI).
+     - ``make swing``: 50 ms of a 3.4 mV Manchester square on tp/tn. SWING_RESULT
    * - R9
      - tp/tn at another DC level than the detector step Cin by hundreds of mV on entry to test mode.
      - medium
      - The tester holds tp/tn at the detector's DC level, which the threshold bench reads from the operating point.
-     - Pending: tmode entry and exit at tt, recovery time to be stated in the datasheet (run outside CI).
+     - ``make tmode`` at tt: with the pins at 0.40 V (detector level 0.429 V) out_p - out_n never leaves a 5 mV band at entry or exit (0.13 and 0.14 mV peak), so the recovery time is zero. The pins' CM error steps vg's common mode by about the same amount (-28 mV here, +169 mV with the pins at 0.6 V), which recovers only at the pseudo-resistors' rate, so the pins must be held at the detector level.
 
 Second review
 -------------
@@ -87,4 +87,85 @@ Second review
      - The bba rows are judged on the schematic in a configuration of kind models, so 20 fF of layout between an output and its vg would miss the gain limit unseen.
      - high
      - The amplifier is to be drawn as one lw_bba layout with its own configuration of kind analog (DRC, LVS, and every bba row on its extracted netlist).
-     - Pending: the drawn lw_bba; until then every bba row is listed as measured on the schematic.
+     - lw_bba is drawn and every bba row runs on its extracted netlist; signoff/lw_bba.toml holds the gain on the amplifier alone.
+
+Review of the plan for the drawn amplifier
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - bba_loop placed lw_bbafb and lw_ota apart, and bba_ac read the input pair's gm by a device probe, so both would void on the extracted cell.
+     - high
+     - lw_bba brings out the OTA outputs (out_p, out_n) and the fed-back side (fb_p, fb_n) as separate ports, which lw_afe ties. No CI bench has a device probe, and device figures come from schematic runs outside CI.
+     - bba_loop injects between out and fb of the extracted cell at every corner; the nulling run (``make nulling``) prints gm2 and the nulling resistance on the schematic.
+   * - P2
+     - A circuit fault in the drawn amplifier's schematic reaches no bench, because the benches simulate its layout.
+     - high
+     - The circuit faults sit in lw_det and lw_cmp, which stay schematic. The layout fault patches the layout script.
+     - Faults det_follower_body_on_vss (row det_step_10mv), cmp_inputs_swapped (row cmp_one) and lw_bba_cc_unit_swapped (LVS).
+   * - P3
+     - A kind-analog configuration cannot include the receiver's limits file.
+     - high
+     - signoff/lw_bba.toml includes the locked lw_bba limits, with the gain row on the amplifier alone.
+     - The lock check of both configurations; bba_alone at every corner.
+   * - P4
+     - Magic extracts no p-well to deep n-well diode, so the leak cannot sit in the LVS schematic.
+     - high
+     - The pseudo-resistors' deep n-well is tied to vcm in the layout, and the leak is shown outside CI.
+     - ``make well-leak`` (see F2 below).
+   * - P5
+     - CI would pass 30 minutes with the extracted amplifier, the mismatch rows and the faults.
+     - medium
+     - Every bench has a CPU budget in its minutes, and the whole run was timed on a clean clone.
+     - The CI run's time is recorded in the design notes.
+   * - P6
+     - The model's two figures have no stated measuring point.
+     - medium
+     - err_db on the 5 kHz fundamental over whole periods; the stretch offset referred to the amplifier input.
+     - Pending: the model and its benches.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The leaf schematics were device grids typed out by scripts (385 instances in lw_ota), which showed no circuit in xschem.
+     - medium
+     - Every leaf cell redrawn by hand and placed by topology, ratio devices as one instance with fingers, MIM arrays with the symbol's multiplier, series stacks as instance arrays. The scripts are gone.
+     - netgen matches each redrawn cell with its first cut uniquely; the whole sign-off run after the redraw, set beside the first cut in the design notes.
+   * - F2
+     - The isolated p-well under each pseudo-resistor pair leaks into its middle node, about 0.5 pA at 85 C against the pair's 0.65 pA, and no view showed it.
+     - high
+     - The deep n-well of the pseudo-resistors is tied to vcm, so the junction sits at the few millivolts between vcm and the output CM.
+     - ``make well-leak`` at ff_hot and ss_hot, gmin 1e-15, with the drawn well (34.6 um2, 27.6 um).
+   * - F3
+     - The nulling device's tracking was not shown, and the DM loop alone does not exercise it.
+     - medium
+     - None needed in the circuit. The run below states what the device buys.
+     - ``make nulling``: R_z gm2 and the CM margin with the nulling device shorted, at every corner, on the schematic.
+   * - F4
+     - The kit's poly resistors make no noise in ngspice's .noise.
+     - low
+     - None needed in the circuit.
+     - ``make plain-resistors``: bba_noise at ss_hot with every poly resistor replaced by a plain resistor of the kit's value.
+   * - F5
+     - A 100 mV carrier railed the outputs, and the pseudo-resistor of the low output pulled both vg nodes down by about 200 mV over one frame (3 bit errors at tt).
+     - high
+     - FIX_F5
+     - TEST_F5

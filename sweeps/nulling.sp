@@ -1,9 +1,9 @@
-nulling, resistance of the triode nulling devices against the second stage's 1/gm, schematic only
+nulling, the nulling devices against the second stage's 1/gm, and the input pair's gm, schematic only
 
 Vsupply vdd 0 {vdd}
 
 * BIAS, TEST PATH, AMPLIFIER AND COMPARATOR, AS IN BBA_AC
-xbias vdd 0 ib_det ib_ota vcm vpr lw_bias
+xbias vdd 0 ib_det ib_ota vcm vpr out_p out_n lw_bias
 Xdiode ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
 xtmux vdd 0 mode_high det det tester tester in_p in_n lw_tmux
 xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm vpr ib_ota lw_bba
@@ -20,7 +20,7 @@ Rclock low clock_low 1k
 .control
 save @m.xbba.xota.xmz_p.msky130_fd_pr__nfet_01v8[gds] @m.xbba.xota.xmz_n.msky130_fd_pr__nfet_01v8[gds]
 + @m.xbba.xota.xm2_p.msky130_fd_pr__nfet_01v8[gm] @m.xbba.xota.xm2_n.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xbba.xota.xm2_p.msky130_fd_pr__nfet_01v8[id]
++ @m.xbba.xota.xm2_p.msky130_fd_pr__nfet_01v8[id] @m.xbba.xota.xm1_p.msky130_fd_pr__pfet_01v8[gm]
 op
 let rz_p = 1 / @m.xbba.xota.xmz_p.msky130_fd_pr__nfet_01v8[gds]
 let rz_n = 1 / @m.xbba.xota.xmz_n.msky130_fd_pr__nfet_01v8[gds]
@@ -31,6 +31,8 @@ let ratio_n = rz_n * gm2_n
 let rz_mohm = rz_p / 1e6
 let gm2_us = gm2_p * 1e6
 let id2_ua = @m.xbba.xota.xm2_p.msky130_fd_pr__nfet_01v8[id] * 1e6
+let gm1_us = @m.xbba.xota.xm1_p.msky130_fd_pr__pfet_01v8[gm] * 1e6
+echo "gm1_us = $&gm1_us"
 echo "rz_p_mohm = $&rz_mohm"
 echo "gm2_p_us = $&gm2_us"
 echo "id2_p_ua = $&id2_ua"

@@ -6,7 +6,7 @@ SWEEPS := build/sweeps
 
 .PHONY: review-runs gmin plain-resistors nulling well-leak
 
-review-runs: gmin plain-resistors nulling well-leak tmode brownout swing
+review-runs: gmin plain-resistors nulling well-leak tmode brownout swing recovery
 
 $(SWEEPS):
 	mkdir -p $@
@@ -122,3 +122,9 @@ swing: netlists layout | $(SWEEPS)
 	  $(SWEEP) swing --corner $$corner --out $(SWEEPS)/swing_$$corner | grep '^swing'; \
 	done | tee $(SWEEPS)/swing.txt
 	test $$(grep -c vg_cm_shift_mv $(SWEEPS)/swing.txt) -eq 2
+
+# F5: a weak frame on the test path after 50 ms of Manchester zeros at a 300 mV carrier's step
+.PHONY: recovery
+recovery: netlists layout | $(SWEEPS)
+	$(SWEEP) recovery --corner tt --out $(SWEEPS)/recovery | grep '^recovery' | tee $(SWEEPS)/recovery.txt
+	grep -q 'bit_errors=' $(SWEEPS)/recovery.txt

@@ -44,3 +44,30 @@ Failures met while building the first cut of the receiver, with their cause and 
 ## Simulation limits
 
 - **Poly resistors are silent in .noise.** A lone res_xhigh_po (W = 0.69 um, L = 50 um) into 1 MOhm gave 1.75 uVrms from 100 Hz to 10 kHz, which is about the 1 MOhm load alone. The kit's model writes the body as a voltage-dependent resistor, which ngspice treats as noiseless. In this design the poly resistors sit in the bias core, the vcm branch and the detector's gate bias, whose noise reaches both detector branches alike, so bba_noise leaves out only their differential remainder. That remainder was not simulated.
+
+## Schematics drawn by hand
+
+- **Fingers in place of repeated units.** The first cut's sheets were grids of devices typed out by scripts, with about 100 repeated 2.5/2 PMOS units in lw_ota. They are now drawn by hand, each ratio device one instance with fingers of the unit's width, each MIM array one instance with the symbol's multiplier, and each series stack an instance array. netgen with the kit's setup matched every redrawn cell with its first cut uniquely, after the amplifier's estimated wire loads were taken out of the first cut. The figures at tt (signoff sim, schematics) moved by about 1% at most:
+
+  | Bench and figure | Redrawn | First cut |
+  |---|---|---|
+  | det step at 10, 12 and 20 mV | 0.612, 0.883, 2.424 mV | the same |
+  | bba_ac gain at 1 kHz | 40.16 dB | 40.18 dB |
+  | bba_ac f_low, f_high | 50.2 Hz, 23.8 kHz | 50.2 Hz, 23.7 kHz |
+  | bba_loop margins, DM and CM | 90.0, 60.2 deg | 90.0, 60.0 deg |
+  | bba_noise, input referred | 14.89 uVrms | 14.89 uVrms |
+  | power | 22.05 uW | 22.05 uW |
+  | startup iref_ratio, both ramps | 1.000 | 1.000 |
+
+  The small amplifier shifts come from the removed wire loads and the shared junctions of fingered devices. Fingers take one mismatch draw a device where the units took one each, and the 10-sample bba_ac rows read 40.04 to 40.18 dB, 20.6 to 69.2 Hz and -0.03 to 0.01 mV against 40.10 to 40.20 dB, 23.2 to 91.6 Hz and -0.04 to 0.00 mV for the first cut.
+- **The wake bench did not get much faster.** Both versions take about 174,000 time points for the frame, so the fingers saved little. Run side by side on a shared machine, the redrawn schematic took 8.8 min and the first cut 11.9 min (wake, tt, 10 mV, 0 errors each). With the extracted amplifier the same run took 12.0 min, because Magic extracts every finger as a device (114 transistors and 288 MIM units in lw_bba against 37 and 5 instances in its schematics).
+
+## Drawn amplifier
+
+- **Amplifier-alone bias.** A poly divider for vpr gave the gain row 27.3 dB at ff_hot, because its 0.2 V above vcm turned the pseudo-resistors far on and pushed f_low into the kilohertz. bba_alone now takes vpr from a diode of 1040 pseudo-resistor fingers at about 1 nA, as lw_bias does, and reads 40.04 to 40.31 dB over the corners on the extraction.
+- **MIM plates counted twice as wiring.** Magic reports the M4-over-M3 overlap of every MIM unit (4.4 fF on a 7 um unit) as wiring capacitance on top of the device. Each Cin unit and the Cf unit carry the same amount, so Cin/Cf is unchanged, and the extraction shows no capacitance between vg and out (vg to its own fb is 4.6 fF, almost all of it the Cf unit's own overlap).
+
+## Runs outside CI
+
+- **The pseudo-resistor node defeats ngspice's operating point.** With the kit's p-well diode on the middle node, bba_ac's .op put vg 120 to 170 mV off its output, even with the diode's two terminals shorted together, and even at abstol = 1e-17. A lone diode's .op reported no current in its sources while it carried 0.49 pA. The well leakage is therefore shown by a transient of one pseudo-resistor pair with vg's 10 pF, and by the lone diode solved as one point of a DC sweep. With the well at vcm the diode sits at a few millivolts, where the kit's model stops ngspice's transient (time step too small), so that case is bounded by the diode's current and by the vcm to output offset.
+- **An inverted comparator voided cmp_hold.** The bench's clock-to-output measures found no edge and took the run with them, so a swapped input pair read as not measured, not as failed. The delays now start at -1 and may fail, and the levels decide.
