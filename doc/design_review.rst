@@ -24,7 +24,7 @@ First review
      - The pair's gm/I_D is 18 to 21 /V, not 27.6, so f_H falls to about 10 kHz at ss_cold with Cc = 2.3 pF.
      - high
      - Cc of 1.47 pF, sized from the ss_cold gm1.
-     - Row bba_f_high at every corner on the extracted amplifier; bba_loop gives pm_cm_deg at ff_hot; ``make nulling`` prints gm1 on the schematic; ``make crossings`` gives 14.5 kHz at ss_cold with the bias resistor scaled by its temperature coefficient.
+     - Row bba_f_high at every corner on the extracted amplifier; bba_loop gives pm_cm_deg at ff_hot; ``make nulling`` prints gm1 on the schematic; ``make crossings`` gives 14.7 kHz at ss_cold with the bias resistor scaled by its temperature coefficient.
    * - R3
      - A PMOS StrongARM into a NAND latch sets cmp_out to 1 in every reset half.
      - high
@@ -39,7 +39,7 @@ First review
      - Junctions on vg outweigh the pseudo-resistor's 0.65 pA and move vg by volts.
      - high
      - Balanced NMOS pseudo-resistor pairs with their p-well on the middle node.
-     - bba_ac prints vg_out_mv (row bba_vg_offset, within 2 U_T) at every corner. ``make gmin`` (extracted amplifier): f_low 48.5 and 47.9 Hz at tt, 104.1 and 103.1 Hz at ff_hot, for gmin of 1e-12 and 1e-15.
+     - bba_ac prints vg_out_mv (row bba_vg_offset, within 2 U_T) at every corner. ``make gmin`` (extracted amplifier): f_low 41.8 and 41.1 Hz at tt, 91.5 and 90.6 Hz at ff_hot, for gmin of 1e-12 and 1e-15.
    * - R6
      - With the body on vss the follower rises by only U_T ln I0(A/nU_T), 0.49 mV at 10 mV.
      - medium
@@ -54,12 +54,12 @@ First review
      - A one-sided pseudo-resistor rectifies large swings and moves vg by about 70 mV at 1 mV/ms.
      - medium
      - The balanced pair of R5, whose I-V is odd.
-     - ``make swing``: 50 ms of a 3.4 mV Manchester square on tp/tn. SWING_RESULT
+     - ``make swing``: 50 ms of a 3.4 mV Manchester square on tp/tn, outputs at +-170 mV differential. With the output trackers of F5, vg's CM moves -2.8 mV at ss_cold and -8.8 mV at tt (still -0.17 mV/ms at the end). Without them it moved -37.9 and -38.4 mV, because the balanced pair is odd in its body but not in its gate drive, which the lower terminal sets.
    * - R9
      - tp/tn at another DC level than the detector step Cin by hundreds of mV on entry to test mode.
      - medium
      - The tester holds tp/tn at the detector's DC level, which the threshold bench reads from the operating point.
-     - ``make tmode`` at tt: with the pins at 0.40 V (detector level 0.429 V) out_p - out_n never leaves a 5 mV band at entry or exit (0.13 and 0.14 mV peak), so the recovery time is zero. The pins' CM error steps vg's common mode by about the same amount (-28 mV here, +169 mV with the pins at 0.6 V), which recovers only at the pseudo-resistors' rate, so the pins must be held at the detector level.
+     - ``make tmode`` at tt: with the pins at 0.40 V (detector level 0.429 V) out_p - out_n never leaves a 5 mV band at entry or exit (0.13 and 0.15 mV peak), so the recovery time is zero. The pins' CM error steps vg's common mode by about the same amount (-28 mV here, +169 mV with the pins at 0.6 V), which recovers only at the pseudo-resistors' rate, so the pins must be held at the detector level.
 
 Second review
 -------------
@@ -167,5 +167,5 @@ Review of the first cut
    * - F5
      - A 100 mV carrier railed the outputs, and the pseudo-resistor of the low output pulled both vg nodes down by about 200 mV over one frame (3 bit errors at tt).
      - high
-     - FIX_F5
-     - TEST_F5
+     - Output trackers in lw_bias: an NMOS diode of 440/0.5 um from the pseudo-resistor replica node to each output takes the replica current once that output falls about 0.1 V below vcm, so vpr follows the lower output and a railed output's pair stays near its resting current. After a strong carrier stops, the outputs stay railed for about 0.7 s, which is listed as open.
+     - Rows wake_300mv at tt and ff_hot; ``make swing``; ``make recovery`` (50 ms of zeros at a 300 mV carrier's step on the test path, then the frame at a 10 mV carrier's step) reads 1 bit error and a CM shift of -3.7 mV at tt on the extracted amplifier, which is listed as open.
