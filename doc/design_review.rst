@@ -153,17 +153,17 @@ Review of the first cut
      - The isolated p-well under each pseudo-resistor pair leaks into its middle node, about 0.5 pA at 85 C against the pair's 0.65 pA, and no view showed it.
      - high
      - The deep n-well of the pseudo-resistors is tied to vcm, so the junction sits at the few millivolts between vcm and the output CM.
-     - ``make well-leak`` at ff_hot and ss_hot, gmin 1e-15, with the drawn well (34.6 um2, 27.6 um).
+     - ``make well-leak`` at ff_hot and ss_hot, gmin 1e-15, with the drawn well (34.6 um2, 27.6 um). With the well on vdd the diode passes 0.80 pA at both corners, and one pair alone carries vg 600 mV above its output in 4 s, still rising 2.6 mV/s. With the well on vcm the junction sits at 9.5 mV (ff_hot) and 6.6 mV (ss_hot) and passes 0.20 and 0.14 pA, which stops once the middle node has risen by that much, so vg - out is bounded by the vcm to output offset.
    * - F3
      - The nulling device's tracking was not shown, and the DM loop alone does not exercise it.
      - medium
      - None needed in the circuit. The run below states what the device buys.
-     - ``make nulling``: R_z gm2 and the CM margin with the nulling device shorted, at every corner, on the schematic.
+     - ``make nulling`` on the schematic: R_z gm2 is 1.82 at tt, 1.04 at ss_cold, 1.90 at ss_hot and 2.57 at ff_hot. With the nulling device shorted by a wide switch the CM margin falls from 69.0 to 51.9 deg at tt, 63.8 to 53.4 at ss_cold, 72.6 to 54.5 at ss_hot and 72.8 to 49.4 at ff_hot, so the device buys 10 to 23 degrees.
    * - F4
      - The kit's poly resistors make no noise in ngspice's .noise.
      - low
      - None needed in the circuit.
-     - ``make plain-resistors``: bba_noise at ss_hot with every poly resistor replaced by a plain resistor of the kit's value.
+     - ``make plain-resistors``: bba_noise at ss_hot with every poly resistor replaced by a plain resistor of the kit's value reads 17.338 uVrms, as with the kit's resistors. The resistors' noise reaches both branches alike.
    * - F5
      - A 100 mV carrier railed the outputs, and the pseudo-resistor of the low output pulled both vg nodes down by about 200 mV over one frame (3 bit errors at tt).
      - high
