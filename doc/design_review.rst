@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the requirements alone, and a second set of cases came from a later reading of the plan, in which nothing was simulated. Each finding is kept here with the case that showed it, its fix and the test or run that covers it. "Pending" names the part of the work that will bring the test, and every such item is on the sign-off's open list.
+The plan was reviewed before design work against the requirements alone, and a second set of cases came from a later reading of the plan, in which nothing was simulated. The plan for the drawn amplifier was reviewed against the landed first cut (P1 to P6), and the first cut's netlists and waveforms gave F1 to F5. Each finding is kept here with the case that showed it, its fix and the test or run that covers it. "Pending" names the part of the work that will bring the test, and every such item is on the sign-off's open list.
 
 First review
 ------------

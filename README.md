@@ -8,7 +8,7 @@ Lugwake is an always-on 13.56 MHz on-off-keyed wake-up receiver IP for a low-pow
                          |                         |
                   tp, tn, tmode                   clk (100 kHz)
 
-  lw_bias --> ib_det, ib_ota, vcm, vpr
+  lw_bias --> ib_det, ib_ota, vcm, vpr     (vpr follows the lower of out_p, out_n)
 ```
 
 A square-law detector of two NMOS source followers in isolated p-wells turns the carrier's envelope into a step of about 0.61 mV at 10 mV (det bench at tt). A capacitively coupled, fully differential amplifier (Cin/Cf = 100, NMOS pseudo-resistor bias) gains it by 100, and a PMOS-input StrongARM comparator with a NOR latch slices it at 100 kHz. A beta-multiplier reference biases the chain, and its power-on reset holds the pseudo-resistors on for 4 to 10 ms after the supply comes up (powerup bench, every corner), so that the amplifier inputs settle with the chain. In test mode, transmission gates put the tester's pins tp/tn on the amplifier input in place of the detector.

@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first cut of the receiver, with their cause and fix. Figures name the bench and corner that showed them.
+Failures met while building the receiver, with their cause and fix. Figures name the bench and corner that showed them.
 
 ## Bias and detector
 
