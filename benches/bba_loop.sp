@@ -3,7 +3,7 @@ bba_loop, DM and CM loop gain of the amplifier by double injection at the OTA ou
 Vsupply vdd 0 {vdd}
 
 * BIAS AND INPUT PATH
-xbias vdd 0 ib_det ib_ota vcm vpr out_p out_n lw_bias
+xbias vdd 0 ib_det ib_ota vcm vpr lw_bias
 Xdiode ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
 xtmux vdd 0 mode_high tester tester tester tester in_p in_n lw_tmux
 Vtester tester_src 0 0.4

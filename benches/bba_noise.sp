@@ -4,7 +4,7 @@ bba_noise, front end as connected, referred to the amplifier input
 Vsupply vdd 0 {vdd}
 
 * FRONT END, DETECTOR TO COMPARATOR
-xbias vdd 0 ib_det ib_ota vcm vpr out_p out_n lw_bias
+xbias vdd 0 ib_det ib_ota vcm vpr lw_bias
 xdet vdd 0 rfp rfn ib_det det_p det_n lw_det
 xlink 0 rfp rfn rf_link
 Vprobe det_p det_probe dc 0 ac 1
@@ -13,7 +13,7 @@ xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm vpr ib_ota lw_bba
 xcmp vdd 0 out_p out_n clock_low cmp_out lw_cmp
 
 * AMPLIFIER ALONE, FED BY THE TEST PATH FROM A QUIET SOURCE
-xbias2 vdd 0 ib_det2 ib_ota2 vcm2 vpr2 out2_p out2_n lw_bias
+xbias2 vdd 0 ib_det2 ib_ota2 vcm2 vpr2 lw_bias
 Xdiode2 ib_det2 ib_det2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
 Vprobe2 quiet quiet_probe dc 0 ac 1
 xtmux2 vdd 0 mode_high quiet quiet quiet_probe quiet in2_p in2_n lw_tmux

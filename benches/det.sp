@@ -3,8 +3,7 @@ Lugwake detector step at 10, 12 and 20 mV carrier
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-* The output trackers see vcm, where the amplifier's CMFB holds its outputs.
-xbias vdd 0 ib_det ib_ota vcm vpr vcm vcm lw_bias
+xbias vdd 0 ib_det ib_ota vcm vpr lw_bias
 XMO1 ib_ota ib_ota vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMO2 ib_ota ib_ota vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'

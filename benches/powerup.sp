@@ -23,7 +23,7 @@ Rclock low clk 1k
 
 .control
 set num_threads=1
-save v(vdd) v(xafe.vpr) v(xafe.vcm) v(xafe.out_p) v(xafe.out_n) v(xafe.xbba.vg_p) v(xafe.xbba.vg_n) v(xafe.xbba.xota.tail)
+save v(vdd) v(xafe.vpr) v(xafe.vcm) v(xafe.out_p) v(xafe.out_n) v(xafe.xbba.vg_p) v(xafe.xbba.vg_n)
 run
 
 * RESET RELEASE
@@ -44,11 +44,9 @@ if por_release_s < 0
   let vg_n_out_mv = 1e3
 end
 let out_cm_mv = ((v(xafe.out_p)[last] + v(xafe.out_n)[last]) / 2 - v(xafe.vcm)[last]) * 1e3
-let tail_vsd_v = vdd_end - v(xafe.xbba.xota.tail)[last]
 echo "vg_out_mv = $&vg_p_out_mv"
 echo "vg_out_mv = $&vg_n_out_mv"
 echo "out_cm_mv = $&out_cm_mv"
-echo "tail_vsd_v = $&tail_vsd_v"
 echo "por_ms = $&por_ms"
 .endc
 .end

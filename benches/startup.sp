@@ -7,8 +7,7 @@ Lugwake bias start-up after a supply ramp
 Vdd vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 
 * DEVICE UNDER TEST
-* The output trackers see vcm, where the amplifier's CMFB holds its outputs.
-xbias vdd 0 ib_det ib_ota vcm vpr vcm vcm lw_bias
+xbias vdd 0 ib_det ib_ota vcm vpr lw_bias
 
 * OPERATING POINT GUESS
 .nodeset v(xbias.ng)=0.3 v(xbias.pg)={vdd - 0.75} v(xbias.su)={vdd}

@@ -24,7 +24,7 @@ First review
      - The pair's gm/I_D is 18 to 21 /V, not 27.6, so f_H falls to about 10 kHz at ss_cold with Cc = 2.3 pF.
      - high
      - Cc of 1.47 pF, sized from the ss_cold gm1.
-     - Row bba_f_high at every corner on the extracted amplifier; bba_loop gives pm_cm_deg at ff_hot; ``make nulling`` prints gm1 on the schematic; ``make crossings`` gives 14.7 kHz at ss_cold with the bias resistor scaled by its temperature coefficient.
+     - Row bba_f_high at every corner on the extracted amplifier; bba_loop gives pm_cm_deg at ff_hot; ``make nulling`` prints gm1 on the schematic; ``make crossings`` gives 14.5 kHz at ss_cold with the bias resistor scaled by its temperature coefficient.
    * - R3
      - A PMOS StrongARM into a NAND latch sets cmp_out to 1 in every reset half.
      - high
@@ -39,7 +39,7 @@ First review
      - Junctions on vg outweigh the pseudo-resistor's 0.65 pA and move vg by volts.
      - high
      - Balanced NMOS pseudo-resistor pairs with their p-well on the middle node.
-     - bba_ac prints vg_out_mv (row bba_vg_offset, within 2 U_T) at every corner. ``make gmin`` (extracted amplifier): f_low 41.8 and 41.1 Hz at tt, 91.5 and 90.6 Hz at ff_hot, for gmin of 1e-12 and 1e-15.
+     - bba_ac prints vg_out_mv (row bba_vg_offset, within 2 U_T) at every corner. ``make gmin`` (extracted amplifier): f_low 48.5 and 47.9 Hz at tt, 104.1 and 103.1 Hz at ff_hot, for gmin of 1e-12 and 1e-15.
    * - R6
      - With the body on vss the follower rises by only U_T ln I0(A/nU_T), 0.49 mV at 10 mV.
      - medium
@@ -54,12 +54,12 @@ First review
      - A one-sided pseudo-resistor rectifies large swings and moves vg by about 70 mV at 1 mV/ms.
      - medium
      - The balanced pair of R5, whose I-V is odd.
-     - ``make swing``: 50 ms of a 3.4 mV Manchester square on tp/tn, outputs at +-170 mV differential. With the output trackers of F5, vg's CM moves -2.8 mV at ss_cold and -8.8 mV at tt (still -0.17 mV/ms at the end). Without them it moved -37.9 and -38.4 mV, because the balanced pair is odd in its body but not in its gate drive, which the lower terminal sets.
+     - ``make swing``: 50 ms of a 3.4 mV Manchester square on tp/tn, outputs at +-170 mV differential. Missed: vg's CM moves -37.9 mV at ss_cold and -38.4 mV at tt, still falling 0.68 mV/ms, because the balanced pair is odd in its body but not in its gate drive, which its lower terminal sets. The output trackers tried for F5 brought it to -2.8 mV but were taken out (see F5). Listed as open.
    * - R9
      - tp/tn at another DC level than the detector step Cin by hundreds of mV on entry to test mode.
      - medium
      - The tester holds tp/tn at the detector's DC level, which the threshold bench reads from the operating point.
-     - ``make tmode`` at tt: with the pins at 0.40 V (detector level 0.429 V) out_p - out_n never leaves a 5 mV band at entry or exit (0.13 and 0.15 mV peak), so the recovery time is zero. The pins' CM error steps vg's common mode by about the same amount (-28 mV here, +169 mV with the pins at 0.6 V), which recovers only at the pseudo-resistors' rate, so the pins must be held at the detector level.
+     - ``make tmode`` at tt: with the pins at 0.40 V (detector level 0.429 V) out_p - out_n never leaves a 5 mV band at entry or exit (0.13 and 0.14 mV peak), so the recovery time is zero. The pins' CM error steps vg's common mode by about the same amount (-28 mV here, +169 mV with the pins at 0.6 V), which recovers only at the pseudo-resistors' rate, so the pins must be held at the detector level.
 
 Second review
 -------------
@@ -153,19 +153,19 @@ Review of the first cut
      - The isolated p-well under each pseudo-resistor pair leaks into its middle node, about 0.5 pA at 85 C against the pair's 0.65 pA, and no view showed it.
      - high
      - The deep n-well of the pseudo-resistors is tied to vcm, so the junction sits at the few millivolts between vcm and the output CM.
-     - ``make well-leak`` at ff_hot and ss_hot, gmin 1e-15, with the drawn well (34.6 um2, 27.6 um). With the well on vdd the diode passes 0.80 pA at both corners, and one pair alone carries vg 600 mV above its output in 4 s, still rising 2.6 mV/s. With the well on vcm the junction sits at 9.5 mV (ff_hot) and 6.6 mV (ss_hot) and passes 0.20 and 0.14 pA, which stops once the middle node has risen by that much, so vg - out is bounded by the vcm to output offset.
+     - ``make well-leak`` at ff_hot and ss_hot, gmin 1e-15, with the drawn well (34.6 um2, 27.6 um). With the well on vdd the diode passes 0.80 pA at both corners, and one pair alone carries vg 600 mV above its output in 4 s, still rising 2.6 mV/s. With the well on vcm the junction sits at 9.4 mV (ff_hot) and 6.6 mV (ss_hot) and passes 0.20 and 0.14 pA, which stops once the middle node has risen by that much, so vg - out is bounded by the vcm to output offset.
    * - F3
      - The nulling device's tracking was not shown, and the DM loop alone does not exercise it.
      - medium
      - None needed in the circuit. The run below states what the device buys.
-     - ``make nulling`` on the schematic: R_z gm2 is 1.82 at tt, 1.04 at ss_cold, 1.90 at ss_hot and 2.57 at ff_hot. With the nulling device shorted by a wide switch the CM margin falls from 69.0 to 51.9 deg at tt, 63.8 to 53.4 at ss_cold, 72.6 to 54.5 at ss_hot and 72.8 to 49.4 at ff_hot, so the device buys 10 to 23 degrees.
+     - ``make nulling`` on the schematic: R_z gm2 is 1.82 at tt, 1.04 at ss_cold, 1.90 at ss_hot and 2.57 at ff_hot. With the nulling device shorted by a wide switch the CM margin falls from 60.2 to 40.1 deg at tt, 57.1 to 44.7 at ss_cold, 64.9 to 43.8 at ss_hot and 62.5 to 35.3 at ff_hot, so the device buys 12 to 27 degrees.
    * - F4
      - The kit's poly resistors make no noise in ngspice's .noise.
      - low
      - None needed in the circuit.
-     - ``make plain-resistors``: bba_noise at ss_hot with every poly resistor replaced by a plain resistor of the kit's value reads 17.338 uVrms, as with the kit's resistors. The resistors' noise reaches both branches alike.
+     - ``make plain-resistors``: bba_noise at ss_hot with every poly resistor replaced by a plain resistor of the kit's value reads 17.339 uVrms against 17.338 uVrms with the kit's resistors. The resistors' noise reaches both branches alike.
    * - F5
      - A 100 mV carrier railed the outputs, and the pseudo-resistor of the low output pulled both vg nodes down by about 200 mV over one frame (3 bit errors at tt).
      - high
-     - Output trackers in lw_bias: an NMOS diode of 440/0.5 um from the pseudo-resistor replica node to each output takes the replica current once that output falls about 0.1 V below vcm, so vpr follows the lower output and a railed output's pair stays near its resting current. After a strong carrier stops, the outputs stay railed for about 0.7 s, which is listed as open.
-     - Rows wake_300mv at tt and ff_hot; ``make swing``; ``make recovery`` (50 ms of zeros at a 300 mV carrier's step on the test path, then the frame at a 10 mV carrier's step) reads 1 bit error and a CM shift of -3.7 mV at tt on the extracted amplifier, which is listed as open.
+     - Not mended. Three attempts are recorded in the design notes. The last, output trackers that pull vpr down with a railed output, read 0 errors at 100 and 300 mV in scratch runs, but in the whole run their DC loop left mismatch samples in false operating points, the threshold bench found no trip in 18 of 30 samples, and brown-outs at ss_cold did not finish, so they were taken out. Listed as open.
+     - Pending: own rows wake_300mv at tt and ff_hot, which wait for the repair. ``make recovery`` (50 ms of zeros at a 300 mV carrier's step on the test path, then the frame at a 10 mV carrier's step) RECOVERY_RESULT.

@@ -3,7 +3,7 @@ nulling, the nulling devices against the second stage's 1/gm, and the input pair
 Vsupply vdd 0 {vdd}
 
 * BIAS, TEST PATH, AMPLIFIER AND COMPARATOR, AS IN BBA_AC
-xbias vdd 0 ib_det ib_ota vcm vpr out_p out_n lw_bias
+xbias vdd 0 ib_det ib_ota vcm vpr lw_bias
 Xdiode ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
 xtmux vdd 0 mode_high det det tester tester in_p in_n lw_tmux
 xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm vpr ib_ota lw_bba

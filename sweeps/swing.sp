@@ -4,7 +4,7 @@ swing, vg after 50 ms of a Manchester square on the test pins
 Vsupply vdd 0 {vdd}
 
 * BIAS, TEST PATH, AMPLIFIER AND COMPARATOR, CLOCK HELD LOW
-xbias vdd 0 ib_det ib_ota vcm vpr out_p out_n lw_bias
+xbias vdd 0 ib_det ib_ota vcm vpr lw_bias
 Xdiode ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
 xtmux vdd 0 mode_high det det tp tn in_p in_n lw_tmux
 xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm vpr ib_ota lw_bba

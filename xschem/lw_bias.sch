@@ -36,8 +36,6 @@ C {opin.sym} 3500 -300 0 0 {name=p3 lab=ib_det}
 C {opin.sym} 3500 -260 0 0 {name=p4 lab=ib_ota}
 C {opin.sym} 3500 -220 0 0 {name=p5 lab=vcm}
 C {opin.sym} 3500 -180 0 0 {name=p6 lab=vpr}
-C {ipin.sym} -1100 -300 0 0 {name=p7 lab=out_p}
-C {ipin.sym} -1100 -260 0 0 {name=p8 lab=out_n}
 N -1100 -700 3270 -700 {lab=vdd}
 N -1100 40 3270 40 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -620 -600 0 0 {name=MPA W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -165,26 +163,6 @@ N 1300 -120 1300 -90 {lab=vcm}
 C {lab_pin.sym} 1300 -90 0 1 {name=l40 lab=vcm}
 T {replica of 0.42/4 pseudo-resistor fingers,
 40 GOhm a pair} 1310 -60 0 0 0.2 0.2 {}
-T {OUTPUT TRACKERS} 1440 -420 0 0 0.3 0.3 {}
-T {A railed output pulls its pair's lower terminal far
-below vcm, and with the gate held the pair passes
-nanoamps one way in every burst. A tracker takes the
-replica current once its output falls about 0.1 V
-below vcm, so vpr follows the lower output. The body
-is on vss, because a well on the higher output would
-forward bias the drain.} 1440 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 -150 0 0 {name=MNT_P W=440 L=0.5 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 -150 0 0 {name=lt1 lab=vrep}
-C {lab_pin.sym} 1500 -180 0 1 {name=lt2 lab=vrep}
-C {lab_pin.sym} 1500 -120 0 1 {name=lt3 lab=out_p}
-C {lab_pin.sym} 1500 -150 0 1 {name=lt4 lab=vss}
-T {output trackers, eight times
-the replica W/L} 1490 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 -150 0 0 {name=MNT_N W=440 L=0.5 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -150 0 0 {name=lt5 lab=vrep}
-C {lab_pin.sym} 1660 -180 0 1 {name=lt6 lab=vrep}
-C {lab_pin.sym} 1660 -120 0 1 {name=lt7 lab=out_n}
-C {lab_pin.sym} 1660 -150 0 1 {name=lt8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 -600 0 0 {name=MNU W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 -600 0 0 {name=l41 lab=rst}
 C {lab_pin.sym} 1800 -600 0 1 {name=l42 lab=vss}

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 170 {}
-T {@symname} -50 175 0 0 0.3 0.3 {}
+B 4 -60 -10 60 130 {}
+T {@symname} -50 135 0 0 0.3 0.3 {}
 T {@name} -50 -30 0 0 0.3 0.3 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
@@ -28,9 +28,3 @@ T {vcm} -55 74 0 0 0.2 0.2 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=vpr dir=out}
 L 4 -80 100 -60 100 {}
 T {vpr} -55 94 0 0 0.2 0.2 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=out_p dir=in}
-L 4 -80 120 -60 120 {}
-T {out_p} -55 114 0 0 0.2 0.2 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=out_n dir=in}
-L 4 -80 140 -60 140 {}
-T {out_n} -55 134 0 0 0.2 0.2 {}

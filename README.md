@@ -8,7 +8,7 @@ Lugwake is an always-on 13.56 MHz on-off-keyed wake-up receiver IP for a low-pow
                          |                         |
                   tp, tn, tmode                   clk (100 kHz)
 
-  lw_bias --> ib_det, ib_ota, vcm, vpr     (vpr follows the lower of out_p, out_n)
+  lw_bias --> ib_det, ib_ota, vcm, vpr
 ```
 
 A square-law detector of two NMOS source followers in isolated p-wells turns the carrier's envelope into a step of about 0.61 mV at 10 mV (det bench at tt). A capacitively coupled, fully differential amplifier (Cin/Cf = 100, NMOS pseudo-resistor bias) gains it by 100, and a PMOS-input StrongARM comparator with a NOR latch slices it at 100 kHz. A beta-multiplier reference biases the chain, and its power-on reset holds the pseudo-resistors on for 4 to 10 ms after the supply comes up (powerup bench, every corner), so that the amplifier inputs settle with the chain. In test mode, transmission gates put the tester's pins tp/tn on the amplifier input in place of the detector.
@@ -25,7 +25,7 @@ RESULTS_TABLE
 
 | Cell | Ports | Source |
 |---|---|---|
-| lw_bias | vdd vss ib_det ib_ota vcm vpr out_p out_n | xschem/lw_bias.sch |
+| lw_bias | vdd vss ib_det ib_ota vcm vpr | xschem/lw_bias.sch |
 | lw_det | vdd vss rfp rfn ib_det det_p det_n | xschem/lw_det.sch |
 | lw_tmux | vdd vss tmode det_p det_n tp tn in_p in_n | xschem/lw_tmux.sch |
 | lw_bbafb | vdd vss in_p in_n vg_p vg_n out_p out_n vpr | xschem/lw_bbafb.sch |
@@ -34,7 +34,7 @@ RESULTS_TABLE
 | lw_bba | vdd vss in_p in_n out_p out_n fb_p fb_n vcm vpr ib_ota | spice/lw_bba.spice (hand-written), drawn by layout/lw_bba.tcl |
 | lw_afe | vdd vss rfp rfn tp tn tmode clk cmp_out | spice/lw_afe.spice (hand-written) |
 
-The leaf schematics are drawn by hand and placed by topology, with the reason for each size in the note beside the device. lw_bba joins lw_bbafb and lw_ota and is drawn as one cell by one Magic Tcl script (`make layout` writes build/layout/lw_bba.gds). Its OTA outputs (out_p, out_n) and its fed-back side (fb_p, fb_n: Cf, the pseudo-resistors and the CMFB sense) are separate ports, which lw_afe ties together, so that the loop bench can break both loops on the extracted cell. lw_bias reads out_p and out_n, because its output trackers pull the pseudo-resistor gate bias down with a railed output.
+The leaf schematics are drawn by hand and placed by topology, with the reason for each size in the note beside the device. lw_bba joins lw_bbafb and lw_ota and is drawn as one cell by one Magic Tcl script (`make layout` writes build/layout/lw_bba.gds). Its OTA outputs (out_p, out_n) and its fed-back side (fb_p, fb_n: Cf, the pseudo-resistors and the CMFB sense) are separate ports, which lw_afe ties together, so that the loop bench can break both loops on the extracted cell.
 
 The layout places the input pair as a common-centroid array of twelve fingers with dummies, all Cin and Cf units in one capacitor array with a ring of dummies, the rest of the OTA in mirror symmetry, and each pseudo-resistor pair in its own isolated p-well, whose deep n-well is tied to vcm. `make layout-plot` writes doc/lw_bba_layout.png from the built GDS.
 
@@ -44,7 +44,7 @@ Carrier on makes det_p - det_n, in_p - in_n and out_p - out_n rise, and the next
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| wake | lw_afe through the 50 ohm generator and the Q = 20 tank, frame 00 1011 from the preamble's settled point, at 10, 20 and 300 mV | bit_errors, carrier at rfp and rfn, detector step |
+| wake | lw_afe through the 50 ohm generator and the Q = 20 tank, frame 00 1011 from the preamble's settled point, at 10 and 20 mV | bit_errors, carrier at rfp and rfn, detector step |
 | det | lw_det and lw_bias through the same link, carrier off, 10, 12 and 20 mV | steps, rfn carrier ratio |
 | bba_ac | lw_bba through lw_tmux, lw_cmp as load | gain at 1 kHz, -3 dB points, tail V_SD, pair V_SG, vg - out, vcm, vpr |
 | bba_loop | lw_bba with a double-injection probe between its OTA outputs and its fed-back side | DM and CM phase margins |

@@ -18,12 +18,12 @@ Figures from `make -j 2 crossings` on 2026-12-25 (sweeps/sweeps.toml, benches st
 
 | Run | iref ratio | Step at 10 mV (mV) | Step at 20 mV (mV) | rfn carrier (%) | Gain (dB) | f_low (Hz) | f_high (kHz) | Tail V_SD (V) | PM DM (deg) | PM CM (deg) | Hold (mV) | One (V) | Zero (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1.000 | 0.779 | 3.07 | 0.64 | 40.04 | 20.4 | 17.1 | 0.239 | 89.5 | 61.2 | 0.41 | 1.70 | 3e-09 |
-| ff_hot_low_supply | 1.000 | 0.511 | 2.03 | 0.83 | 40.31 | 84.2 | 28.1 | 0.270 | 90.2 | 70.2 | 0.47 | 1.70 | 6e-05 |
-| ff_passives_high | 1.000 | 0.613 | 2.43 | 0.64 | 40.19 | 44.3 | 17.4 | 0.379 | 90.0 | 72.0 | 0.52 | 1.80 | 5e-06 |
-| ss_passives_low | 1.000 | 0.608 | 2.40 | 0.83 | 40.17 | 40.5 | 28.2 | 0.334 | 89.8 | 60.3 | 0.41 | 1.80 | 4e-08 |
-| tc_ss_cold | 1.000 | 0.774 | 3.06 | 0.64 | 40.02 | 18.2 | 14.7 | 0.249 | 89.4 | 61.6 | n/a | n/a | n/a |
-| tc_ss_hot | 1.000 | 0.515 | 2.05 | 0.65 | 40.14 | 32.6 | 20.4 | 0.261 | 90.1 | 69.8 | n/a | n/a | n/a |
-| tc_ff_hot | 1.000 | 0.509 | 2.02 | 0.84 | 40.33 | 98.4 | 33.3 | 0.452 | 90.2 | 69.2 | n/a | n/a | n/a |
+| ss_cold | 1.000 | 0.779 | 3.07 | 0.64 | 40.06 | 23.6 | 17.0 | 0.239 | 89.5 | 54.3 | 0.41 | 1.70 | 3e-09 |
+| ff_hot_low_supply | 1.000 | 0.511 | 2.03 | 0.83 | 40.33 | 95.3 | 28.1 | 0.270 | 90.3 | 61.4 | 0.47 | 1.70 | 6e-05 |
+| ff_passives_high | 1.000 | 0.613 | 2.43 | 0.64 | 40.17 | 51.8 | 17.6 | 0.379 | 90.0 | 65.2 | 0.52 | 1.80 | 5e-06 |
+| ss_passives_low | 1.000 | 0.608 | 2.40 | 0.83 | 40.17 | 46.4 | 28.5 | 0.334 | 89.9 | 51.1 | 0.41 | 1.80 | 4e-08 |
+| tc_ss_cold | 1.000 | 0.774 | 3.06 | 0.64 | 40.05 | 21.1 | 14.5 | 0.249 | 89.5 | 54.8 | n/a | n/a | n/a |
+| tc_ss_hot | 1.000 | 0.515 | 2.05 | 0.65 | 40.16 | 37.4 | 20.4 | 0.260 | 90.2 | 62.2 | n/a | n/a | n/a |
+| tc_ff_hot | 1.000 | 0.509 | 2.02 | 0.84 | 40.19 | 111.5 | 34.5 | 0.451 | 90.3 | 60.1 | n/a | n/a | n/a |
 
-Every block works at every crossing, and every figure that has a row in the sign-off meets that row's limit there. The detector step at 10 mV falls to 0.51 mV at the hot crossings, as the square law A^2/(4 n U_T) predicts, and the 10 mV sensitivity is set at the typical corner alone. The lowest CM phase margin, 60.3 degrees, is at ss with low passives, where the low capacitors give the smallest Miller capacitor and so the highest CM crossover against slow devices. The lowest f_high, 14.7 kHz, is at ss_cold with the bias resistor 17% higher, which is the case that the first review warned of (R2), and it still clears 10 kHz. No crossing was kept as a row, because none missed.
+Every block works at every crossing, and every figure that has a row in the sign-off meets that row's limit there. The detector step at 10 mV falls to 0.51 mV at the hot crossings, as the square law A^2/(4 n U_T) predicts, and the 10 mV sensitivity is set at the typical corner alone. The lowest CM phase margin, 51.1 degrees, is at ss with low passives, where the low capacitors give the smallest Miller capacitor and so the highest CM crossover against slow devices. The lowest f_high, 14.5 kHz, is at ss_cold with the bias resistor 17% higher, which is the case that the first review warned of (R2), and it still clears 10 kHz. No crossing was kept as a row, because none missed.

@@ -77,5 +77,6 @@ Failures met while building the receiver, with their cause and fix. Figures name
 - **A railed output drags vg down.** The wake bench at tt with a 100 mV carrier read 3 bit errors (half-bits 010100110010 against 010110011010). The detector step was 43.7 mV, the low output sat near 0 V, and vg_p and vg_n fell together from 0.39 to 0.20 V over the 610 us frame. At 300 mV vg fell to about 0.02 V within the frame. A DC sweep of one pseudo-resistor pair with its gate on vpr (vcm + 0.197 V) showed why: the pair's current is set by its lower terminal, 3.0 pA with the output 25 mV below vcm, 35 pA at 100 mV, 1.45 nA at 250 mV and 33.6 nA railed. With the output high the lower terminal is vg, and the pair passes picoamps. Each railed output therefore pulls its own vg towards the rail, the two sides in turn, and the same nanoamps act as a high-pass of a few kHz, which flipped the long runs at 100 mV. A short bench on the test path (lw_bias, lw_tmux, lw_bba, lw_cmp, Manchester zeros on tp/tn, clock held) showed vg's CM falling 335 mV in 1 ms at a 44 mV step.
 - **First attempt, output trackers of 220/1 um.** An NMOS diode from the replica node vrep to each output, body on vss, takes the replica current once that output falls about 0.1 V below vcm, so vpr follows the lower output. vg's CM moved -1.2 mV over 2 ms at a 44 mV step and +4.1 mV at 214 mV, but the recovery run read 1 bit error, because vpr came down slowly after the first railed edge and left a 12 mV offset on Cf.
 - **Second attempt, a gate for each side.** Each side's pseudo-resistors took their gate from the other side's tracker, which split vpr in the drawn cell. The amplifier came back from a strong carrier within 1 ms, but the recovery run read 6 errors and a CM shift of -29.7 mV, because the first railed half-bit conducted fully and left vg_p - vg_n at -44 mV for the frame. We dropped it.
-- **Third attempt, trackers of 440/0.5 um in 40 fingers (kept).** The short bench read +2.0 mV over 2 ms at a 214 mV step, and the wake bench read 0 errors at 100 and 300 mV at tt and at 300 mV at ff_hot (scratch runs with the amplifier's schematic). The trackers load each output with their junctions, which lowers the CM loop's crossover, so the CM margin rose from 60.0 to 68.7 deg at tt, and f_low fell from 50.2 to 43.2 Hz.
-- **What the trackers cost.** After a 300 mV carrier stops, the output stays railed while vg_p - vg_n falls from about 87 mV at 0.12 mV/ms, about 0.7 s in which a carrier under about half the last one is missed. The first cut came back in about 0.5 ms, but with vg's CM at 0.05 to 0.25 V. When a strong carrier starts from silence the off half-bits read correctly after about 5 ms, inside the 50 ms preamble. The recovery run centres both the strong and the weak squares on the tester's level, because with a step in the mean on Cin no version recovered within one frame. With the extracted amplifier it reads 1 bit error, the first half-bit of the frame, and a CM shift of -3.7 mV (make recovery, tt), where the scratch run on the schematic read none.
+- **Third attempt, trackers of 440/0.5 um in 40 fingers.** The short bench read +2.0 mV over 2 ms at a 214 mV step, and the wake bench read 0 errors at 100 and 300 mV at tt and at 300 mV at ff_hot (scratch runs with the amplifier's schematic). The trackers load each output with their junctions, which lowers the CM loop's crossover, so the CM margin rose from 60.0 to 68.7 deg at tt, and f_low fell from 50.2 to 43.2 Hz.
+- **What the trackers cost.** After a 300 mV carrier stops, the output stays railed while vg_p - vg_n falls from about 87 mV at 0.12 mV/ms, about 0.7 s in which a carrier under about half the last one is missed (scratch runs). The recovery run, which centres both the strong and the weak squares on the tester's level, read 1 bit error (the first half-bit of the frame) and a CM shift of -3.7 mV with the extracted amplifier (make recovery, tt).
+- **The whole run refused them.** The trackers close a DC loop from the outputs through vpr to the pseudo-resistors, and with it the operating point can settle in a false state. In the whole sign-off run (clean clone, 42.8 min) two of the ten bba_ac mismatch samples fell back to ngspice's transient operating point with vg 1 V off its output and vpr at 0.29 V, the threshold bench found no trip within 0.6 mV in 18 of its 30 samples, bba_noise at ff_hot overflowed, and brown-out runs at ss_cold did not finish in 30 minutes. The trackers were taken out, and the strong-carrier fault is listed as open with these three attempts.
