@@ -80,3 +80,4 @@ Failures met while building the receiver, with their cause and fix. Figures name
 - **Third attempt, trackers of 440/0.5 um in 40 fingers.** The short bench read +2.0 mV over 2 ms at a 214 mV step, and the wake bench read 0 errors at 100 and 300 mV at tt and at 300 mV at ff_hot (scratch runs with the amplifier's schematic). The trackers load each output with their junctions, which lowers the CM loop's crossover, so the CM margin rose from 60.0 to 68.7 deg at tt, and f_low fell from 50.2 to 43.2 Hz.
 - **What the trackers cost.** After a 300 mV carrier stops, the output stays railed while vg_p - vg_n falls from about 87 mV at 0.12 mV/ms, about 0.7 s in which a carrier under about half the last one is missed (scratch runs). The recovery run, which centres both the strong and the weak squares on the tester's level, read 1 bit error (the first half-bit of the frame) and a CM shift of -3.7 mV with the extracted amplifier (make recovery, tt).
 - **The whole run refused them.** The trackers close a DC loop from the outputs through vpr to the pseudo-resistors, and with it the operating point can settle in a false state. In the whole sign-off run (clean clone, 42.8 min) two of the ten bba_ac mismatch samples fell back to ngspice's transient operating point with vg 1 V off its output and vpr at 0.29 V, the threshold bench found no trip within 0.6 mV in 18 of its 30 samples, bba_noise at ff_hot overflowed, and brown-out runs at ss_cold did not finish in 30 minutes. The trackers were taken out, and the strong-carrier fault is listed as open with these three attempts.
+- **Where the present design stands.** Without the trackers the recovery run reads 5 bit errors at tt (extracted amplifier), with vg's CM 356 mV down after 50 ms of a 300 mV carrier's step and 264 mV down after the frame. A repair has to give the pseudo-resistors a gate drive that follows their own terminals, or keep the outputs off the rails, without a DC loop that the operating point can settle into wrongly.
