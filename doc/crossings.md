@@ -27,3 +27,27 @@ Figures from `make -j 2 crossings` on 2026-12-25 (sweeps/sweeps.toml, benches st
 | tc_ff_hot | 1.000 | 0.509 | 2.02 | 0.84 | 40.19 | 111.5 | 34.5 | 0.451 | 90.3 | 60.1 | n/a | n/a | n/a |
 
 Every block works at every crossing, and every figure that has a row in the sign-off meets that row's limit there. The detector step at 10 mV falls to 0.51 mV at the hot crossings, as the square law A^2/(4 n U_T) predicts, and the 10 mV sensitivity is set at the typical corner alone. The lowest CM phase margin, 51.1 degrees, is at ss with low passives, where the low capacitors give the smallest Miller capacitor and so the highest CM crossover against slow devices. The lowest f_high, 14.5 kHz, is at ss_cold with the bias resistor 17% higher, which is the case that the first review warned of (R2), and it still clears 10 kHz. No crossing was kept as a row, because none missed.
+
+## Power-on reset after supply dips
+
+The supply comes up in 1 us, holds 15 ms, dips to the level below (in 1 us, or falling over 50 ms for a slow decay), holds it for 1 ms and returns in 1 us, and the run goes on for 15 ms. Figures from `make brownout` on 2026-12-25 (sweeps/brownout.sp, leaf cells schematic, lw_bba extracted). Restarted is 1 when vpr was pulled up again after the dip, and the last release is the time at which vpr last fell through half the supply.
+
+| Corner | Dip (V) | Fall (ms) | Restarted | Last release (ms) | vg - out at the end (mV) |
+|---|---|---|---|---|---|
+| tt | 0.3 | 0.001 | 1 | 20.5 | -0.83 |
+| tt | 0.5 | 0.001 | 1 | 19.5 | -0.86 |
+| tt | 0.8 | 0.001 | 0 | 5.9 | -1.15 |
+| tt | 0.0 | 50.0 | 1 | 71.2 | -0.80 |
+| tt | 0.5 | 50.0 | 1 | 69.5 | -0.86 |
+| ss_cold | 0.3 | 0.001 | 1 | 22.9 | -0.46 |
+| ss_cold | 0.5 | 0.001 | 1 | 21.3 | -0.46 |
+| ss_cold | 0.8 | 0.001 | 0 | 9.3 | -1.52 |
+| ss_cold | 0.0 | 50.0 | 1 | 73.3 | -0.46 |
+| ss_cold | 0.5 | 50.0 | 1 | 71.3 | -0.45 |
+| ff_hot | 0.3 | 0.001 | 1 | 19.2 | -1.20 |
+| ff_hot | 0.5 | 0.001 | 1 | 18.5 | -1.26 |
+| ff_hot | 0.8 | 0.001 | 0 | 4.1 | -1.20 |
+| ff_hot | 0.0 | 50.0 | 1 | 69.7 | -1.16 |
+| ff_hot | 0.5 | 50.0 | 1 | 68.5 | -1.26 |
+
+Dips to 0.5 V and below restart the reset, and the chain settles again within 5 mV of its outputs. A dip to 0.8 V for 1 ms does not restart it, and the amplifier holds within 2 mV through it. After a restart vpr is released 2.5 to 7.3 ms after the supply returns, sooner than the 4 to 10 ms from a cold start, and vg - out still ends within 1.6 mV.
