@@ -1,6 +1,6 @@
 # Lugwake
 
-Lugwake is an always-on 13.56 MHz on-off-keyed wake-up receiver IP for a low-power radio chip on SKY130. It recovers a 10 kb/s Manchester wake pattern from a 10 mV peak carrier on about 22 uW (power bench at tt, schematic), so that the main radio can sleep until it is called. It runs from one supply of 1.7 to 1.9 V at -40 to 85 C.
+Lugwake is an always-on 13.56 MHz on-off-keyed wake-up receiver IP for a low-power radio chip on SKY130. It recovers a 10 kb/s Manchester wake pattern from a 10 mV peak carrier on about 22 uW (power bench at tt, extracted amplifier), so that the main radio can sleep until it is called. It runs from one supply of 1.7 to 1.9 V at -40 to 85 C.
 
 ```
   rfp, rfn --> lw_det --> lw_tmux --> lw_bba -----> lw_cmp --> cmp_out
@@ -19,7 +19,42 @@ Every analog block is transistors. The baseband amplifier lw_bba is drawn in Mag
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of `signoff run signoff/lugwake.toml` on a clean clone on 2026-12-25 (tt, ss_cold, ss_hot and ff_hot; 30 mismatch samples for the threshold and 10 for the rows that say so), which took 39m52.687s on 8 cores. lw_bba is its extracted layout (capacitance only) in every bench that holds it, and the other blocks are schematics with estimated wire loads. None comes from the model, which is not built. The noise is .noise of the front end with the comparator's clock held, since ngspice has no periodic noise analysis, and the kit's poly resistors are silent in it (a run with plain resistors in their place read the same, see the design review, F4). The drawn amplifier alone (signoff/lw_bba.toml) reads 40.04 to 40.31 dB at 1 kHz over the corners, extracted.
+
+| Row | Limit | Worst | At | Range | Status | Netlist |
+|---|---|---|---|---|---|---|
+| wake pattern errors at 10 mV peak carrier, typical | at most 0  | 0 | tt carrier_mv=10 |  | met | lw_bba extracted, rest schematic |
+| wake pattern errors at 20 mV peak carrier | at most 0  | 0 | tt carrier_mv=20 |  | met | lw_bba extracted, rest schematic |
+| closed-loop gain at 1 kHz | at least 38.5, at most 41.5 dB | 40.27 | ff_hot | 40.06 to 40.27 | met | lw_bba extracted, rest schematic |
+| low -3 dB frequency | at least 10, at most 200 Hz | 23.59 | ss_cold | 23.59 to 104.1 | met | lw_bba extracted, rest schematic |
+| high -3 dB frequency | at least 10000 Hz | 16980 | ss_cold | 16980 to 29608 | met | lw_bba extracted, rest schematic |
+| differential loop phase margin, comparator as load | at least 55 deg | 89.54 | ss_cold | 89.54 to 90.27 | met | lw_bba extracted, rest schematic |
+| common-mode feedback loop phase margin, comparator as load | at least 45 deg | 54.26 | ss_cold | 54.26 to 62.61 | met | lw_bba extracted, rest schematic |
+| input-referred noise, 200 Hz to 10 kHz | at most 20 uVrms | 17.34 | ss_hot | 13.62 to 17.34 | met | lw_bba extracted, rest schematic |
+| untrimmed trip threshold at the amplifier input, mean and 3 sigma | at least -0.4, at most 0.4 mV | -0.1398 | tt, 3sigma of 30 samples | -0.1398 to 0.1179 | met | lw_bba extracted, rest schematic |
+| supply power, idle, comparator clocked | at most 40 uW | 22.05 | tt |  | met | lw_bba extracted, rest schematic |
+| reference current after a supply ramp, over its started operating point | at least 0.95, at most 1.05  | 1 | tt ramp_us=1 |  | met | schematic |
+| comparator-input amplitude, 20 mV burst at 5 kHz, model against transistors | at least -1.5, at most 1.5 dB |  |  |  | not measured |  |
+| missed wakes at 12 mV peak, comparator offset 0.4 mV, noise from .noise | at most 0.001  |  |  |  | not measured (stretch) |  |
+| self-checking controller bench failures | at most 0  |  |  |  | not measured |  |
+| unknown controller outputs after reset, Icarus | at most 0  |  |  |  | not measured |  |
+| routing violations after detailed routing | at most 0  |  |  |  | not measured |  |
+| worst setup slack of the slow and fast corners, 5% derate | at least 0 ns |  |  |  | not measured |  |
+| worst hold slack of the slow and fast corners, 5% derate | at least 0 ns |  |  |  | not measured |  |
+| detector step at 10 mV peak carrier, typical | at least 0.6 mV | 0.6124 | tt |  | met | schematic |
+| detector step at 12 mV, so that its half clears the stretch case's 0.4 mV offset | at least 0.8 mV | 0.7357 | ff_hot | 0.7357 to 1.128 | missed (stretch) | schematic |
+| detector step at 20 mV peak carrier; a follower body on vss gives about 1/n of it | at least 1.5 mV | 2.028 | ff_hot | 2.028 to 3.072 | met | schematic |
+| carrier left on rfn, over the carrier on rfp | at most 5 % | 0.8277 | ff_hot | 0.6385 to 0.8277 | met | schematic |
+| input pair tail source-drain voltage | at least 0.15 V | 0.239 | ss_cold | 0.239 to 0.4638 | met | lw_bba extracted, rest schematic |
+| DC difference between each OTA input and its output, within 2 U_T | at least -50, at most 50 mV | 0.04605 | tt | -0.02463 to 0.04605 | met | lw_bba extracted, rest schematic |
+| each OTA input against its output after a supply ramp and the power-on reset | at least -5, at most 5 mV | -1.14 | ff_hot ramp_us=1 | -1.14 to -0.4559 | met | lw_bba extracted, rest schematic |
+| comparator output swing from 20 ns after the rising clock edge to the next one | at most 0.1 V | 0.0005216 | ff_hot | 0.0001061 to 0.0005216 | met | schematic |
+| comparator output for +1 mV at its input | at least 1.5 V | 1.7 | ss_cold | 1.7 to 1.9 | met | schematic |
+| comparator output for -1 mV at its input | at most 0.2 V | 8.234e-05 | ff_hot | 2.608e-09 to 8.234e-05 | met | schematic |
+| closed-loop gain at 1 kHz, every mismatch sample | at least 38.5, at most 41.5 dB | 40.21 | tt sample 7 | 40.14 to 40.21 | met | lw_bba extracted, rest schematic |
+| low -3 dB frequency, every mismatch sample | at least 10, at most 200 Hz | 32.92 | tt sample 4 | 32.92 to 81.11 | met | lw_bba extracted, rest schematic |
+| each OTA input against its output, every mismatch sample | at least -50, at most 50 mV | -0.0898 | tt sample 3 | -0.0898 to 0.07202 | met | lw_bba extracted, rest schematic |
+| detector step at 10 mV peak carrier, every mismatch sample | at least 0.6 mV | 0.6122 | tt sample 6 | 0.6122 to 0.6127 | met | schematic |
 
 ## Blocks
 

@@ -67,6 +67,8 @@ Failures met while building the receiver, with their cause and fix. Figures name
 - **Amplifier-alone bias.** A poly divider for vpr gave the gain row 27.3 dB at ff_hot, because its 0.2 V above vcm turned the pseudo-resistors far on and pushed f_low into the kilohertz. bba_alone now takes vpr from a diode of 1040 pseudo-resistor fingers at about 1 nA, as lw_bias does, and reads 40.04 to 40.31 dB over the corners on the extraction.
 - **MIM plates counted twice as wiring.** Magic reports the M4-over-M3 overlap of every MIM unit (4.4 fF on a 7 um unit) as wiring capacitance on top of the device. Each Cin unit and the Cf unit carry the same amount, so Cin/Cf is unchanged, and the extraction shows no capacitance between vg and out (vg to its own fb is 4.6 fF, almost all of it the Cf unit's own overlap).
 
+- **CI time.** The whole CI run on a clean clone took 39.9 min on 8 cores, against the 30-minute aim. Most of it is the 30 threshold samples, about 5 CPU-min each on the extracted amplifier, and the five wake runs, 8 to 12 CPU-min each.
+
 ## Runs outside CI
 
 - **The pseudo-resistor node defeats ngspice's operating point.** With the kit's p-well diode on the middle node, bba_ac's .op put vg 120 to 170 mV off its output, even with the diode's two terminals shorted together, and even at abstol = 1e-17. A lone diode's .op reported no current in its sources while it carried 0.49 pA. The well leakage is therefore shown by a transient of one pseudo-resistor pair with vg's 10 pF, and by the lone diode solved as one point of a DC sweep. With the well at vcm the diode sits at a few millivolts, where the kit's model stops ngspice's transient (time step too small), so that case is bounded by the diode's current and by the vcm to output offset.
