@@ -19,7 +19,7 @@ Every analog block is transistors. The baseband amplifier lw_bba is drawn in Mag
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/lugwake.toml` on a clean clone on 2026-12-25 (tt, ss_cold, ss_hot and ff_hot; 30 mismatch samples for the threshold and 10 for the rows that say so), which took 39m52.687s on 8 cores. lw_bba is its extracted layout (capacitance only) in every bench that holds it, and the other blocks are schematics with estimated wire loads. None comes from the model, which is not built. The noise is .noise of the front end with the comparator's clock held, since ngspice has no periodic noise analysis, and the kit's poly resistors are silent in it (a run with plain resistors in their place read the same, see the design review, F4). The drawn amplifier alone (signoff/lw_bba.toml) reads 40.04 to 40.31 dB at 1 kHz over the corners, extracted.
+Figures from the CI run of `signoff run signoff/lugwake.toml` on a clean clone on 2026-12-25 (tt, ss_cold, ss_hot and ff_hot; 30 mismatch samples for the threshold and 10 for the rows that say so), which took 39.9 min on 8 cores. lw_bba is its extracted layout (capacitance only) in every bench that holds it, and the other blocks are schematics with estimated wire loads. None comes from the model, which is not built. The noise is .noise of the front end with the comparator's clock held, since ngspice has no periodic noise analysis, and the kit's poly resistors are silent in it (a run with plain resistors in their place read the same, see the design review, F4). The drawn amplifier alone (signoff/lw_bba.toml) reads 40.04 to 40.31 dB at 1 kHz over the corners, extracted.
 
 | Row | Limit | Worst | At | Range | Status | Netlist |
 |---|---|---|---|---|---|---|
