@@ -87,7 +87,7 @@ Carrier on makes det_p - det_n, in_p - in_n and out_p - out_n rise, and the next
 | threshold | test-mode path of lw_afe, 30 mismatch samples, bisection on the square's amplitude | trip threshold at the amplifier input |
 | power | lw_afe idle with the clock running, transient | supply power |
 | startup | lw_bias after supply ramps of 1 and 1000 us | reference current ratio |
-| powerup | lw_afe after a supply ramp, 10 ms later | vg - out, output CM, tail V_SD |
+| powerup | lw_afe after a supply ramp, 15 ms later | vg - out, output CM, reset release time |
 | cmp_hold | lw_cmp with +-1 mV inputs, 100 kHz | hold swing, decision levels |
 | bba_alone | lw_bba alone, biased from kit devices (signoff/lw_bba.toml) | gain at 1 kHz |
 
