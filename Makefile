@@ -40,13 +40,20 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF, EVERY CONFIGURATION
+# The configurations run side by side, each into its own log, which is printed whole once all have ended;
+# the check fails if any of them does.
 check: netlists layout test
 	@test -n "$(CONFIGS)"
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit $$?; \
-	done
-	@echo "== open items (signoff/pending)"; cat signoff/pending
+	@mkdir -p build/check
+	@pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
+	done; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
+	exit $$failed
 
 include sweeps/sweeps.mk
 

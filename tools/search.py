@@ -20,3 +20,17 @@ def bisect(above, low, high, steps):
         else:
             low = middle
     return (low + high) / 2
+
+
+def widen(above, low, high, limit):
+    """The first of high, 2 high, 4 high ... up to limit at which above() is True, for a boundary near low.
+
+    Halving [low, high] then ends on the same cells as halving [low, limit] would, when limit / high is a power of 2.
+    """
+    if not low < high <= limit:
+        raise ValueError("need low < high <= limit")
+    while not above(high):
+        if high >= limit:
+            raise NoBoundary(f"the probe does not flip by {limit:g}")
+        high = min(2 * (high - low) + low, limit)
+    return high

@@ -1,5 +1,6 @@
 """Threshold bench: the tester's 1 kHz square on tp/tn, bisected to the trip amplitude of one sample."""
 
+import math
 import sys
 
 import manchester
@@ -12,8 +13,10 @@ LEAD = 20e-6
 EDGE = 100e-9
 SETTLE = 4
 WINDOW = 2
+WARM = 1
+FIRST_SPAN = 0.15e-3
 SPAN = 0.6e-3
-STEPS = 6
+RESOLUTION = 0.6e-3 / 64
 
 PINS = """
 Vsupply vdd 0 {vdd}
@@ -21,12 +24,18 @@ xafe vdd 0 rfp rfn tp tn tmode clk cmp_out lw_afe
 xlink 0 rfp rfn rf_link
 Vmode mode 0 {vdd}
 Rmode mode tmode 10k
-Vclock clock 0 PULSE(0 {vdd} 5u 2n 2n 4.998u 10u)
 Rclock clock clk 1k
 Rtp tester_p tp 1k
 Rtn tester_n tn 1k
 .option method=gear
-""" + spicerun.guide(5e-6, CLOCK_PERIOD)
+"""
+
+# The comparator is clocked only from WARM periods before the window: its decisions before then are not read,
+# each costs hundreds of time points of regeneration, and the kick of a clock edge on the amplifier's
+# outputs settles within about a microsecond, far inside a period.
+FIRST_EDGE = LEAD + (SETTLE - WARM) * CLOCK_PERIOD + CLOCK_PERIOD / 2
+CLOCK = (f"Vclock clock 0 PULSE(0 {{vdd}} {FIRST_EDGE:.9g} 2n 2n {CLOCK_PERIOD / 2 - 2e-9:.9g} {CLOCK_PERIOD:.9g})\n"
+         + spicerun.guide(FIRST_EDGE, CLOCK_PERIOD))
 
 
 def square(level, amplitude, halves):
@@ -43,10 +52,10 @@ def square(level, amplitude, halves):
     return f"Vtp tester_p 0 {pins[0]}\nVtn tester_n 0 {pins[1]}\n"
 
 
-def ones(name, level, amplitude, halves, first, count, vdd):
-    """Comparator ones among count decisions from the clock edge numbered first after LEAD."""
-    end = LEAD + (first + count) * CLOCK_PERIOD + CLOCK_PERIOD
-    spicerun.run(name, PINS + square(level, amplitude, halves) + f"""
+def ones(name, level, amplitude, halves, vdd):
+    """Comparator ones among the WINDOW decisions after the WARM ones, read half a period after each edge."""
+    end = FIRST_EDGE + (WARM + WINDOW - 1) * CLOCK_PERIOD + CLOCK_PERIOD / 2 + 1e-6
+    spicerun.run(name, PINS + CLOCK + square(level, amplitude, halves) + f"""
 .save v(clk) v(cmp_out)
 .control
 tran 10n {end:.9g} 0 200n
@@ -54,9 +63,9 @@ wrdata {name}.txt v(clk) v(cmp_out)
 .endc
 """)
     made = manchester.decisions_from_file(spicerun.folder() / f"{name}.txt", vdd, CLOCK_PERIOD / 2)
-    chosen = [bit for edge, bit in made if edge > LEAD][first:first + count]
-    if len(chosen) != count:
-        raise manchester.Garbled(f"{name}: {len(chosen)} decisions, not {count}")
+    chosen = [bit for edge, bit in made if edge > LEAD][WARM:WARM + WINDOW]
+    if len(chosen) != WINDOW:
+        raise manchester.Garbled(f"{name}: {len(chosen)} decisions, not {WINDOW}")
     return sum(chosen)
 
 
@@ -64,7 +73,7 @@ def main():
     vdd = spicerun.parameter("vdd")
 
     # DETECTOR DC LEVEL, AT WHICH THE TESTER HOLDS ITS PINS
-    idle = spicerun.run("threshold_level", PINS + "Vtp tester_p 0 0.4\nVtn tester_n 0 0.4\n" + """
+    idle = spicerun.run("threshold_level", PINS + CLOCK + "Vtp tester_p 0 0.4\nVtn tester_n 0 0.4\n" + """
 .control
 op
 let level = (v(xafe.det_p) + v(xafe.det_n)) / 2
@@ -76,7 +85,7 @@ echo "det_level = $&level"
     # SIGN OF THE THRESHOLD, FROM THE DECISIONS WITH NO INPUT
     # Each probe reads WINDOW decisions from SETTLE clocks after the square's first edge, so that the
     # amplifier has settled and the input capacitors have not yet drooped.
-    resting = ones("threshold_rest", level, 0.0, 1, SETTLE, WINDOW, vdd)
+    resting = ones("threshold_rest", level, 0.0, 1, vdd)
     if resting not in (0, WINDOW):
         raise manchester.Garbled(f"with no input the comparator gave {resting} ones in {WINDOW}")
     sign = 1 if resting == 0 else -1
@@ -84,12 +93,14 @@ echo "det_level = $&level"
 
     def flipped(amplitude):
         if amplitude not in seen:
-            count = ones(f"threshold_probe{len(seen)}", level, sign * amplitude, 1, SETTLE, WINDOW, vdd)
+            count = ones(f"threshold_probe{len(seen)}", level, sign * amplitude, 1, vdd)
             seen[amplitude] = (count > WINDOW / 2) == (sign > 0)
         return seen[amplitude]
 
     # BISECTION ON THE SQUARE'S AMPLITUDE
-    trip = search.bisect(flipped, 0.0, SPAN, STEPS)
+    # The range starts at FIRST_SPAN and doubles up to SPAN until the probe flips, then halves to RESOLUTION.
+    high = search.widen(flipped, 0.0, FIRST_SPAN, SPAN)
+    trip = search.bisect(flipped, 0.0, high, round(math.log2(high / RESOLUTION)))
     print(f"det_level_v = {level:.5f}")
     print(f"probes = {len(seen)}")
     print(f"trip_mv = {sign * trip * 1e3:.5f}")

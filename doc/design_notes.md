@@ -38,7 +38,7 @@ Failures met while building the receiver, with their cause and fix. Figures name
 
 ## Benches
 
-- **Threshold bench time.** The first threshold bench read 20 decisions a probe and then counted 200 clocks at the amplitude found. One probe of 250 us took about a minute, because a maximum step of 20 ns set most time points, and the 200-clock count would have taken about ten. With a 200 ns maximum step and two decisions a probe, read 40 us after the square's edge, a sample takes about two minutes. The tester's 200-clock count is left to the test-mode controller's bench.
+- **Threshold bench time.** The first threshold bench read 20 decisions a probe and then counted 200 clocks at the amplitude found. One probe of 250 us took about a minute, because a maximum step of 20 ns set most time points, and the 200-clock count would have taken about ten. With a 200 ns maximum step and two decisions a probe, read 40 us after the square's edge, a sample takes about two minutes. The tester's 200-clock count is left to the test-mode controller's bench. On the extracted amplifier a sample took about 5 CPU-min in the CI run, most of it in the comparator's regeneration: each rising clock edge cost about 640 time points, and each probe simulated nine edges to read two decisions. The comparator is now clocked from one period before the two decisions it reads, and the range starts at 0.15 mV and doubles up to 0.6 mV before it is halved, which ends on the same 9.4 uV cells as halving the whole range. A probe then took 10.7 s in place of 22.7 s alone, a sample 6 runs in place of 9, and eight samples at tt gave the same trip to the last digit as the CI run's (signoff sim threshold --corner tt --samples 8, extracted amplifier).
 - **Wake bench time.** The wake bench takes about 5.5 minutes at one corner (tt, 10 mV), over the 3 minutes planned. Most of it is the 610 us frame at an 8 ns maximum step with 160 transistors.
 
 ## Simulation limits
