@@ -19,7 +19,7 @@ Every analog block is transistors. The baseband amplifier lw_bba is drawn in Mag
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/lugwake.toml` on a clean clone on 2026-12-25 (tt, ss_cold, ss_hot and ff_hot; 30 mismatch samples for the threshold and 10 for the rows that say so), which took 39.9 min on 8 cores. lw_bba is its extracted layout (capacitance only) in every bench that holds it, and the other blocks are schematics with estimated wire loads. None comes from the model, which is not built. The noise is .noise of the front end with the comparator's clock held, since ngspice has no periodic noise analysis, and the kit's poly resistors are silent in it (a run with plain resistors in their place read the same, see the design review, F4). The drawn amplifier alone (signoff/lw_bba.toml) reads 40.04 to 40.31 dB at 1 kHz over the corners, extracted.
+Figures from `signoff run signoff/lugwake.toml` in the CI run on a clean clone on 2026-12-25 (tt, ss_cold, ss_hot and ff_hot; 30 mismatch samples for the threshold and 10 for the rows that say so). The whole CI run, with the drawn amplifier's own configuration beside it, took 24.0 min on 8 cores. lw_bba is its extracted layout (capacitance only) in every bench that holds it, and the other blocks are schematics with estimated wire loads. None comes from the model, which is not built. The noise is .noise of the front end with the comparator's clock held, since ngspice has no periodic noise analysis, and the kit's poly resistors are silent in it (a run with plain resistors in their place read the same, see the design review, F4). The drawn amplifier alone (signoff/lw_bba.toml) reads 40.04 to 40.31 dB at 1 kHz over the corners, extracted.
 
 | Row | Limit | Worst | At | Range | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Figures from the CI run of `signoff run signoff/lugwake.toml` on a clean clone o
 | differential loop phase margin, comparator as load | at least 55 deg | 89.54 | ss_cold | 89.54 to 90.27 | met | lw_bba extracted, rest schematic |
 | common-mode feedback loop phase margin, comparator as load | at least 45 deg | 54.26 | ss_cold | 54.26 to 62.61 | met | lw_bba extracted, rest schematic |
 | input-referred noise, 200 Hz to 10 kHz | at most 20 uVrms | 17.34 | ss_hot | 13.62 to 17.34 | met | lw_bba extracted, rest schematic |
-| untrimmed trip threshold at the amplifier input, mean and 3 sigma | at least -0.4, at most 0.4 mV | -0.1398 | tt, 3sigma of 30 samples | -0.1398 to 0.1179 | met | lw_bba extracted, rest schematic |
+| untrimmed trip threshold at the amplifier input, mean and 3 sigma | at least -0.4, at most 0.4 mV | -0.1389 | tt, 3sigma of 30 samples | -0.1389 to 0.1176 | met | lw_bba extracted, rest schematic |
 | supply power, idle, comparator clocked | at most 40 uW | 22.05 | tt |  | met | lw_bba extracted, rest schematic |
 | reference current after a supply ramp, over its started operating point | at least 0.95, at most 1.05  | 1 | tt ramp_us=1 |  | met | schematic |
 | comparator-input amplitude, 20 mV burst at 5 kHz, model against transistors | at least -1.5, at most 1.5 dB |  |  |  | not measured |  |

@@ -38,7 +38,7 @@ Failures met while building the receiver, with their cause and fix. Figures name
 
 ## Benches
 
-- **Threshold bench time.** The first threshold bench read 20 decisions a probe and then counted 200 clocks at the amplitude found. One probe of 250 us took about a minute, because a maximum step of 20 ns set most time points, and the 200-clock count would have taken about ten. With a 200 ns maximum step and two decisions a probe, read 40 us after the square's edge, a sample takes about two minutes. The tester's 200-clock count is left to the test-mode controller's bench. On the extracted amplifier a sample took about 5 CPU-min in the CI run, most of it in the comparator's regeneration: each rising clock edge cost about 640 time points, and each probe simulated nine edges to read two decisions. The comparator is now clocked from one period before the two decisions it reads, and the range starts at 0.15 mV and doubles up to 0.6 mV before it is halved, which ends on the same 9.4 uV cells as halving the whole range. A probe then took 10.7 s in place of 22.7 s alone, a sample 6 runs in place of 9, and eight samples at tt gave the same trip to the last digit as the CI run's (signoff sim threshold --corner tt --samples 8, extracted amplifier).
+- **Threshold bench time.** The first threshold bench read 20 decisions a probe and then counted 200 clocks at the amplitude found. One probe of 250 us took about a minute, because a maximum step of 20 ns set most time points, and the 200-clock count would have taken about ten. With a 200 ns maximum step and two decisions a probe, read 40 us after the square's edge, a sample takes about two minutes. The tester's 200-clock count is left to the test-mode controller's bench. On the extracted amplifier a sample took about 5 CPU-min in the CI run, most of it in the comparator's regeneration: each rising clock edge cost about 640 time points, and each probe simulated nine edges to read two decisions. The comparator is now clocked from one period before the two decisions it reads, and the range starts at 0.15 mV and doubles up to 0.6 mV before it is halved, which ends on the same 9.4 uV cells as halving the whole range. A probe then took 10.7 s in place of 22.7 s alone, a sample 6 runs in place of 9, and eight samples at tt gave the same trip to the last digit as the CI run's (signoff sim threshold --corner tt --samples 8, extracted amplifier). In the next whole CI run 29 of the 30 samples gave the same trip, sample 22 moved by one cell (-0.0422 to -0.0328 mV), and the row's lower 3-sigma bound moved from -0.1398 to -0.1389 mV.
 - **Wake bench time.** The wake bench takes about 5.5 minutes at one corner (tt, 10 mV), over the 3 minutes planned. Most of it is the 610 us frame at an 8 ns maximum step with 160 transistors.
 
 ## Simulation limits
@@ -67,7 +67,7 @@ Failures met while building the receiver, with their cause and fix. Figures name
 - **Amplifier-alone bias.** A poly divider for vpr gave the gain row 27.3 dB at ff_hot, because its 0.2 V above vcm turned the pseudo-resistors far on and pushed f_low into the kilohertz. bba_alone now takes vpr from a diode of 1040 pseudo-resistor fingers at about 1 nA, as lw_bias does, and reads 40.04 to 40.31 dB over the corners on the extraction.
 - **MIM plates counted twice as wiring.** Magic reports the M4-over-M3 overlap of every MIM unit (4.4 fF on a 7 um unit) as wiring capacitance on top of the device. Each Cin unit and the Cf unit carry the same amount, so Cin/Cf is unchanged, and the extraction shows no capacitance between vg and out (vg to its own fb is 4.6 fF, almost all of it the Cf unit's own overlap).
 
-- **CI time.** The whole CI run on a clean clone took 39.9 min on 8 cores, against the 30-minute aim. Most of it is the 30 threshold samples, about 5 CPU-min each on the extracted amplifier, and the five wake runs, 8 to 12 CPU-min each.
+- **CI time.** The whole CI run on a clean clone took 39.9 min on 8 cores, against the 30-minute aim. Most of it was the 30 threshold samples, about 5 CPU-min each on the extracted amplifier, and the five wake runs, 8 to 12 CPU-min each alone. With the threshold bench's shorter probes (Benches, Threshold bench time) and the two configurations run side by side, the next clean-clone run with an empty HOME took 24.0 min (180 CPU-min in the receiver's benches: wake 98, threshold 61, det 14). The five wake runs, 18.7 to 20.9 min each with the machine full, now set the length of the run.
 
 ## Runs outside CI
 
