@@ -4,7 +4,7 @@
 SWEEP := signoff sim sweeps/sweeps.toml -j 2
 SWEEPS := build/sweeps
 
-.PHONY: review-runs gmin plain-resistors nulling well-leak
+.PHONY: review-runs gmin plain-resistors nulling well-leak crossings tmode brownout swing recovery
 
 review-runs: gmin plain-resistors nulling well-leak tmode brownout swing recovery
 
@@ -79,7 +79,6 @@ TC_BENCHES := startup det bba_ac bba_loop
 CROSSINGS := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),$(SWEEPS)/crossings/$(corner).$(bench).txt)) \
   $(foreach corner,$(TC_RUNS),$(foreach bench,$(TC_BENCHES),$(SWEEPS)/crossings/tc_$(corner).$(bench).txt))
 
-.PHONY: crossings
 crossings: $(CROSSINGS)
 	cat $^ > $(SWEEPS)/crossings.txt
 	@cat $(SWEEPS)/crossings.txt
@@ -101,7 +100,6 @@ $(SWEEPS)/crossings/%.txt: netlists layout
 # R9 AND POWER-ON RESET
 # Test-mode entry and exit with the pins at 0.4 V (about the detector level) and 0.6 V; supply
 # dips to 0.3, 0.5 and 0.8 V for 1 ms, and slow decays over 50 ms to 0 and to 0.5 V.
-.PHONY: tmode brownout swing
 tmode: netlists layout | $(SWEEPS)
 	for level in 0.4 0.6; do \
 	  $(SWEEP) tmode --corner tt --at pin_level=$$level --out $(SWEEPS)/tmode_$$level | grep '^tmode'; \
@@ -124,7 +122,6 @@ swing: netlists layout | $(SWEEPS)
 	test $$(grep -c vg_cm_shift_mv $(SWEEPS)/swing.txt) -eq 2
 
 # F5: a weak frame on the test path after 50 ms of Manchester zeros at a 300 mV carrier's step
-.PHONY: recovery
 recovery: netlists layout | $(SWEEPS)
 	$(SWEEP) recovery --corner tt --out $(SWEEPS)/recovery | grep '^recovery' | tee $(SWEEPS)/recovery.txt
 	grep -q 'bit_errors=' $(SWEEPS)/recovery.txt

@@ -105,3 +105,8 @@ def test_decisions_from_wrdata_file(tmp_path):
     assert [bit for _, bit in made] == [bit for _, bit in direct]
     assert [edge for edge, _ in made] == pytest.approx([edge for edge, _ in direct], abs=1e-12)
     assert manchester.bit_errors(manchester.half_bits(made, 20e-6, HALF, 12)) == 0
+
+
+def test_frame_is_sent_as_its_half_bits():
+    assert manchester.halves_of(manchester.PREAMBLE_TAIL + manchester.PATTERN) == [0, 1, 0, 1, 1, 0, 0, 1, 1, 0, 1, 0]
+    assert manchester.halves_of([]) == []

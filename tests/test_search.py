@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 import search
@@ -62,11 +60,9 @@ def test_widen_stops_at_the_limit():
 
 def test_widened_bisection_lands_on_the_same_cell():
     # The same 0.6 / 64 grid as one bisection of the whole range, for a boundary in each doubling.
-    for boundary in (0.0123, 0.0468, 0.149, 0.151, 0.29, 0.31, 0.5999):
+    for edge in (0.0123, 0.0468, 0.149, 0.151, 0.29, 0.31, 0.5999):
         def above(value):
-            return value > boundary
+            return value > edge
         whole = search.bisect(above, 0.0, 0.6, 6)
-        high = search.widen(above, 0.0, 0.15, 0.6)
-        steps = round(math.log2(high / (0.6 / 64)))
-        assert search.bisect(above, 0.0, high, steps) == pytest.approx(whole)
-        assert abs(whole - boundary) <= 0.6 / 128
+        assert search.boundary(above, 0.0, 0.15, 0.6, 0.6 / 64) == pytest.approx(whole)
+        assert abs(whole - edge) <= 0.6 / 128

@@ -79,6 +79,11 @@ def half_bits(made, start, half_bit, count, per_half=5):
     return values
 
 
+def halves_of(bits):
+    """The half-bit levels that a frame of bits is sent as, 1 meaning carrier on."""
+    return [half for bit in bits for half in HALF_BITS[bit]]
+
+
 def bit_errors(halves, expected=PREAMBLE_TAIL + PATTERN):
     """Pairs that are not 10 or 01, plus valid pairs that decode to another bit than expected."""
     if len(halves) != 2 * len(expected):

@@ -24,8 +24,8 @@ def main(argv):
     except (manchester.Garbled, OSError) as error:
         print(f"recovery: {error}", file=sys.stderr)
         return 1
-    sent = "".join(str(half) for bit in manchester.PREAMBLE_TAIL + manchester.PATTERN for half in manchester.HALF_BITS[bit])
-    print("recovered half-bits " + "".join(map(str, halves)) + ", sent " + sent)
+    sent = manchester.halves_of(manchester.PREAMBLE_TAIL + manchester.PATTERN)
+    print("recovered half-bits " + "".join(map(str, halves)) + ", sent " + "".join(map(str, sent)))
     print(f"bit_errors = {manchester.bit_errors(halves)}")
     return 0
 

@@ -1,5 +1,7 @@
 """Bisection for the amplitude at which a probe first reports a flip."""
 
+import math
+
 
 class NoBoundary(ValueError):
     """The probe does not change between the ends of the range."""
@@ -34,3 +36,9 @@ def widen(above, low, high, limit):
             raise NoBoundary(f"the probe does not flip by {limit:g}")
         high = min(2 * (high - low) + low, limit)
     return high
+
+
+def boundary(above, low, first, limit, resolution):
+    """widen() from first up to limit, then bisect() down to cells of resolution, aligned on low."""
+    high = widen(above, low, first, limit)
+    return bisect(above, low, high, round(math.log2((high - low) / resolution)))

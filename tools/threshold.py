@@ -1,6 +1,5 @@
 """Threshold bench: the tester's 1 kHz square on tp/tn, bisected to the trip amplitude of one sample."""
 
-import math
 import sys
 
 import manchester
@@ -99,8 +98,7 @@ echo "det_level = $&level"
 
     # BISECTION ON THE SQUARE'S AMPLITUDE
     # The range starts at FIRST_SPAN and doubles up to SPAN until the probe flips, then halves to RESOLUTION.
-    high = search.widen(flipped, 0.0, FIRST_SPAN, SPAN)
-    trip = search.bisect(flipped, 0.0, high, round(math.log2(high / RESOLUTION)))
+    trip = search.boundary(flipped, 0.0, FIRST_SPAN, SPAN, RESOLUTION)
     print(f"det_level_v = {level:.5f}")
     print(f"probes = {len(seen)}")
     print(f"trip_mv = {sign * trip * 1e3:.5f}")

@@ -32,7 +32,7 @@ def generator(amplitude, envelope):
 
 def bursts(bits):
     """PWL of the envelope, 0 or 1, with an edge wherever the half-bit level changes."""
-    levels = [half for bit in bits for half in manchester.HALF_BITS[bit]] + [0]
+    levels = manchester.halves_of(bits) + [0]
     points, level = ["0 0"], 0
     for index, new in enumerate(levels):
         if new != level:
@@ -97,7 +97,7 @@ wrdata frame.txt v(clk) v(cmp_out)
     # DECODE
     made = manchester.decisions_from_file(spicerun.folder() / "frame.txt", vdd, CLOCK_PERIOD / 2)
     halves = manchester.half_bits(made, 0.0, HALF_BIT, 2 * len(BITS))
-    print("recovered half-bits " + "".join(map(str, halves)) + ", sent " + "".join(str(h) for bit in BITS for h in manchester.HALF_BITS[bit]))
+    print("recovered half-bits " + "".join(map(str, halves)) + ", sent " + "".join(map(str, manchester.halves_of(BITS))))
     print(f"carrier_mv = {carrier_pp / 2 * 1e3:.4f}")
     print(f"rfp_carrier_mv = {rfp_pp / 2 * 1e3:.4f}")
     print(f"rfn_carrier_mv = {rfn_pp / 2 * 1e3:.4f}")
