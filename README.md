@@ -19,7 +19,7 @@ Every analog block is transistors. The baseband amplifier lw_bba is drawn in Mag
 
 ## Results
 
-Figures from `signoff run signoff/lugwake.toml` in the CI run on a clean clone on 2026-12-25 (tt, ss_cold, ss_hot and ff_hot; 30 mismatch samples for the threshold and 10 for the rows that say so). The whole CI run, with the drawn amplifier's own configuration beside it, took 21.0 min on 8 cores; the run before it, on the same commit's circuits and benches, gave the same figures in 24.0 min. lw_bba is its extracted layout (capacitance only) in every bench that holds it, and the other blocks are schematics with estimated wire loads. None comes from the model, which is not built. The noise is .noise of the front end with the comparator's clock held, since ngspice has no periodic noise analysis, and the kit's poly resistors are silent in it (a run with plain resistors in their place read the same, see the design review, F4). The drawn amplifier alone (signoff/lw_bba.toml) reads 40.04 to 40.31 dB at 1 kHz over the corners, extracted.
+Figures from `signoff run signoff/lugwake.toml` in the CI run on a clean clone on 2026-12-25 (tt, ss_cold, ss_hot and ff_hot; 30 mismatch samples for the threshold and 10 for the rows that say so). The whole CI run, with the drawn amplifier's own configuration beside it, took 21.0 min on 8 cores; the run before it, with the same circuits and decks, gave the same figures in 24.0 min. lw_bba is its extracted layout (capacitance only) in every bench that holds it, and the other blocks are schematics with estimated wire loads. None comes from the model, which is not built. The noise is .noise of the front end with the comparator's clock held, since ngspice has no periodic noise analysis, and the kit's poly resistors are silent in it (a run with plain resistors in their place read the same, see the design review, F4). The drawn amplifier alone (signoff/lw_bba.toml) reads 40.04 to 40.31 dB at 1 kHz over the corners, extracted.
 
 | Row | Limit | Worst | At | Range | Status | Netlist |
 |---|---|---|---|---|---|---|
