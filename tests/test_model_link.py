@@ -4,6 +4,7 @@ import manchester
 import model
 import model_link
 import model_params
+import wake_frames
 
 SETTLE = 3
 GAP = 2
@@ -11,24 +12,24 @@ GAP = 2
 
 def ideal(frames, per_half=5):
     """Decisions that read back exactly the half-bits of the stream."""
-    halves = manchester.halves_of((0,) * SETTLE + ((0,) * GAP + model_link.BITS) * frames)
+    halves = manchester.halves_of((0,) * SETTLE + ((0,) * GAP + wake_frames.BITS) * frames)
     return [half for half in halves for _ in range(per_half)]
 
 
 def flip(decisions, frame, half, which):
     """Invert the given decisions of one half-bit of one frame."""
-    first = 2 * (SETTLE + frame * (GAP + len(model_link.BITS)) + GAP) + half
+    first = 2 * (SETTLE + frame * (GAP + len(wake_frames.BITS)) + GAP) + half
     for index in which:
         decisions[first * 5 + index] ^= 1
 
 
 def misses(decisions, frames, rule):
-    return model_link.missed_frames(decisions, frames, rule, SETTLE, GAP)
+    return wake_frames.missed_frames(decisions, frames, rule, SETTLE, GAP)
 
 
 # STIMULUS
 def test_stream_holds_the_preamble_and_the_frames():
-    segments = model_link.stream(2, 12.0, SETTLE, GAP)
+    segments = wake_frames.stream(2, 12.0, SETTLE, GAP)
     levels = [level for count, level, _, _ in segments for _ in range(count // 50)]
     assert all(count % 50 == 0 and test == 0.0 and mode == 0 for count, _, test, mode in segments)
     assert levels == [12.0 * half for half in manchester.halves_of((0,) * SETTLE + ((0,) * GAP + (0, 0, 1, 0, 1, 1)) * 2)]
@@ -36,8 +37,8 @@ def test_stream_holds_the_preamble_and_the_frames():
 
 # COUNTING MISSES
 def test_clean_frames_are_not_missed():
-    assert misses(ideal(4), 4, model_link.middle) == 0
-    assert misses(ideal(4), 4, model_link.majority) == 0
+    assert misses(ideal(4), 4, wake_frames.middle) == 0
+    assert misses(ideal(4), 4, wake_frames.majority) == 0
 
 
 def test_each_rule_misses_what_it_reads_wrong():
@@ -45,23 +46,23 @@ def test_each_rule_misses_what_it_reads_wrong():
     flip(decisions, 0, 4, [2])           # the middle decision alone
     flip(decisions, 1, 7, [0])           # an early decision alone
     flip(decisions, 3, 10, [1, 2, 3])    # most of a half-bit
-    assert misses(decisions, 5, model_link.middle) == 2
-    assert misses(decisions, 5, model_link.majority) == 1
+    assert misses(decisions, 5, wake_frames.middle) == 2
+    assert misses(decisions, 5, wake_frames.majority) == 1
 
 
 def test_preamble_errors_outside_the_frame_are_not_counted():
     decisions = ideal(2)
     decisions[2 * 5 + 2] ^= 1
-    first_gap = 2 * (SETTLE + 1 * (GAP + len(model_link.BITS)))
+    first_gap = 2 * (SETTLE + 1 * (GAP + len(wake_frames.BITS)))
     decisions[first_gap * 5 + 2] ^= 1
-    assert misses(decisions, 2, model_link.middle) == 0
+    assert misses(decisions, 2, wake_frames.middle) == 0
 
 
 def test_a_frame_with_two_errors_counts_once():
     decisions = ideal(3)
     flip(decisions, 2, 0, [2])
     flip(decisions, 2, 11, [2])
-    assert misses(decisions, 3, model_link.middle) == 1
+    assert misses(decisions, 3, wake_frames.middle) == 1
 
 
 def test_worst_takes_the_higher_rate_in_either_order():
@@ -81,7 +82,7 @@ def test_garbled_decisions_fail(damage):
     else:
         decisions[40] = 2
     with pytest.raises(manchester.Garbled):
-        misses(decisions, 2, model_link.middle)
+        misses(decisions, 2, wake_frames.middle)
 
 
 @pytest.mark.parametrize("damage", [{"gain": None}, {"f_high_hz": float("nan")}, {"n": 0.0}, {"noise_white_nv": -1.0}])
@@ -103,6 +104,6 @@ def test_no_rates_fail():
 def test_quiet_model_frames(carrier, offset, expected):
     # The 12 mV step is about 0.93 mV, so a 0.6 mV offset hides every half-bit of one level.
     mean = model_params.detector_law(carrier, 1.49, 25.85) / 2
-    decisions = model.run(model_link.stream(6, carrier, 40, GAP), {"noise": 0, "offset_mv": offset, "mean_mv": mean},
+    decisions = model.run(wake_frames.stream(6, carrier, 40, GAP), {"noise": 0, "offset_mv": offset, "mean_mv": mean},
                           listing="decisions")
-    assert model_link.missed_frames(decisions, 6, model_link.middle, 40, GAP) == expected
+    assert wake_frames.missed_frames(decisions, 6, wake_frames.middle, 40, GAP) == expected

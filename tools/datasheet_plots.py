@@ -14,8 +14,8 @@ import matplotlib.ticker
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import manchester
 import model
-import model_link
 import model_params
+import wake_frames
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
@@ -111,16 +111,16 @@ OFFSETS_MV = (0.0, 0.4, -0.4)
 
 def miss_rate(run, out, scratch):
     parameters = figures(run / "spec" / "model_link" / "tt" / "command.log")
-    settings = {name: parameters[name] for name in model_link.PARAMETERS}
+    settings = {name: parameters[name] for name in wake_frames.PARAMETERS}
     curves = {}
     for offset in OFFSETS_MV:
         rates = []
         for amplitude in AMPLITUDES_MV:
             step = model_params.detector_law(amplitude, settings["n"], settings["ut_mv"])
-            made = model.run(model_link.stream(PLOT_FRAMES, amplitude),
+            made = model.run(wake_frames.stream(PLOT_FRAMES, amplitude),
                              {**settings, "mean_mv": step / 2, "offset_mv": offset, "seed": 1},
                              "verilator", "decisions", scratch, "plot")
-            rates.append(model_link.missed_frames(made, PLOT_FRAMES, model_link.middle) / PLOT_FRAMES)
+            rates.append(wake_frames.missed_frames(made, PLOT_FRAMES, wake_frames.middle) / PLOT_FRAMES)
         curves[offset] = rates
     fig, axes = plt.subplots(figsize=SIZE)
     floor = 0.5 / PLOT_FRAMES

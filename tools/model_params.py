@@ -3,16 +3,16 @@
 import math
 
 import manchester
+import receiver
 import spectrum
 import spicerun
-import wake
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 CARRIER_HZ = 13.56e6
 NOISE_BAND = (200.0, 10e3)
 
 # The carrier window is about six detector time constants, and its last 4 us are averaged.
-DETECTOR = wake.LINK + """Vclock clock 0 0
+DETECTOR = receiver.LINK + """Vclock clock 0 0
 Vamplitude amplitude 0 dc 0
 Venvelope envelope 0 pwl(5u 0 5.5u 1)
 Bgen g0 0 V = v(amplitude) * v(envelope) * sin(2 * 3.14159265358979 * 13.56e6 * time)

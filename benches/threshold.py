@@ -1,7 +1,9 @@
 """Threshold bench: the tester's 1 kHz square on tp/tn, bisected to the trip amplitude of one sample."""
 
+import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 import manchester
 import search
 import spicerun

@@ -1,57 +1,20 @@
 """Missed-wake bench on the chain model: 12 mV wake frames in one long stream, at either sign of the comparator offset."""
 
 import math
+import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 import manchester
 import model
 import model_params
 import spicerun
+import wake_frames
 
 CARRIER_MV = 12.0
 OFFSET_MV = 0.4
 FRAMES = 10000
-SETTLE_BITS = 500
-GAP_BITS = 2
-HALF_BIT_SAMPLES = 50
-PER_HALF = 5
 SEEDS = {"pos": 1, "neg": 2}
-BITS = manchester.PREAMBLE_TAIL + manchester.PATTERN
-PARAMETERS = ("n", "ut_mv", "gain", "f_low_hz", "f_high_hz", "noise_white_nv", "noise_flicker_hz")
-
-
-def stream(frames, carrier_mv, settle_bits=SETTLE_BITS, gap_bits=GAP_BITS):
-    """Model stimulus: settle_bits of preamble, then frames each led by gap_bits more preamble bits."""
-    bits = (0,) * settle_bits + ((0,) * gap_bits + BITS) * frames
-    segments = []
-    for level in manchester.halves_of(bits):
-        if segments and segments[-1][1] == carrier_mv * level:
-            segments[-1] = (segments[-1][0] + HALF_BIT_SAMPLES,) + segments[-1][1:]
-        else:
-            segments.append((HALF_BIT_SAMPLES, carrier_mv * level, 0.0, 0))
-    return segments
-
-
-def middle(group):
-    return group[len(group) // 2]
-
-
-def majority(group):
-    return int(2 * sum(group) > len(group))
-
-
-def missed_frames(decisions, frames, rule, settle_bits=SETTLE_BITS, gap_bits=GAP_BITS, per_half=PER_HALF):
-    """Frames of stream() whose half-bits, each read from its decisions by rule, give bit_errors other than 0."""
-    halves = 2 * (settle_bits + frames * (gap_bits + len(BITS)))
-    if len(decisions) != halves * per_half or not set(decisions) <= {0, 1}:
-        raise manchester.Garbled(f"{len(decisions)} decisions for {halves} half-bits of {per_half}")
-    missed = 0
-    for frame in range(frames):
-        first = 2 * (settle_bits + frame * (gap_bits + len(BITS)) + gap_bits)
-        read = [rule(decisions[(first + index) * per_half:(first + index + 1) * per_half])
-                for index in range(2 * len(BITS))]
-        missed += manchester.bit_errors(read) != 0
-    return missed
 
 
 def worst(rates):
@@ -64,21 +27,21 @@ def worst(rates):
 
 def link(parameters, folder, frames=FRAMES):
     """Miss rates of both offset signs under both reading rules, keyed rule_sign."""
-    for name in PARAMETERS:
+    for name in wake_frames.PARAMETERS:
         value = parameters.get(name)
         if value is None or not math.isfinite(value) or value < 0 or (value == 0 and name != "noise_flicker_hz"):
             raise spicerun.SimulationFailed(f"model parameter {name} is {value}")
-    settings = {name: parameters[name] for name in PARAMETERS}
+    settings = {name: parameters[name] for name in wake_frames.PARAMETERS}
     # The high-pass starts at the preamble's mean, half the detector step, and the preamble still runs first.
     settings["mean_mv"] = model_params.detector_law(CARRIER_MV, parameters["n"], parameters["ut_mv"]) / 2
-    segments = stream(frames, CARRIER_MV)
+    segments = wake_frames.stream(frames, CARRIER_MV)
 
     rates = {}
     for sign, offset in (("pos", OFFSET_MV), ("neg", -OFFSET_MV)):
         made = model.run(segments, {**settings, "offset_mv": offset, "seed": SEEDS[sign]}, "verilator",
                          "decisions", folder, f"model_link_{sign}")
-        for rule in (middle, majority):
-            rates[f"{rule.__name__}_{sign}"] = missed_frames(made, frames, rule) / frames
+        for rule in (wake_frames.middle, wake_frames.majority):
+            rates[f"{rule.__name__}_{sign}"] = wake_frames.missed_frames(made, frames, rule) / frames
     return rates
 
 

@@ -1,9 +1,11 @@
 """Tester bench: lw_ctrl in Icarus beside the transistor chain counts the decisions on the tester's square."""
 
 import math
+import pathlib
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 import manchester
 import spicerun
 import threshold

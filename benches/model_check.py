@@ -1,14 +1,16 @@
 """Model check: the model's parameters from block runs, then a 20 mV burst at 5 kHz on the transistors and on the model."""
 
 import math
+import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 import manchester
 import model
 import model_params
+import receiver
 import spectrum
 import spicerun
-import wake
 
 CARRIER_MV = 20.0
 MODULATION_HZ = 5e3
@@ -28,8 +30,8 @@ def chain_amplitude(parameters):
     # left its mean level for the off one before the line is taken over whole periods.
     settle = period / 4
     end = settle + PERIODS * period
-    envelope = f"PULSE(0 1 {settle:.9g} {wake.EDGE:g} {wake.EDGE:g} {period / 2 - wake.EDGE:.9g} {period:.9g})"
-    spicerun.run("model_burst", wake.PINS + wake.generator(CARRIER_MV * 1e-3 / link, envelope) + f"""
+    envelope = f"PULSE(0 1 {settle:.9g} {receiver.EDGE:g} {receiver.EDGE:g} {period / 2 - receiver.EDGE:.9g} {period:.9g})"
+    spicerun.run("model_burst", receiver.PINS + receiver.generator(CARRIER_MV * 1e-3 / link, envelope) + f"""
 .ic v(xafe.det_p)={mean_p:.6f} v(xafe.det_n)={mean_n:.6f}
 .save v(xafe.out_p) v(xafe.out_n)
 .control

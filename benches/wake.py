@@ -1,33 +1,15 @@
 """Wake bench: the whole receiver recovers the frame from the preamble's settled point."""
 
+import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 import manchester
+import receiver
 import spicerun
 
-CARRIER_HZ = 13.56e6
 HALF_BIT = 50e-6
-CLOCK_PERIOD = 10e-6
-EDGE = 20e-9
 BITS = manchester.PREAMBLE_TAIL + manchester.PATTERN
-
-LINK = """
-Vsupply vdd 0 {vdd}
-xafe vdd 0 rfp rfn tp tn tmode clk cmp_out lw_afe
-xlink gen rfp rfn rf_link
-Vtest tester 0 0.4
-Rtp tester tp 10k
-Rtn tester tn 10k
-Vmode mode 0 0
-Rmode mode tmode 10k
-Rclock clock clk 1k
-"""
-PINS = LINK + "Vclock clock 0 PULSE(0 {vdd} 5u 2n 2n 4.998u 10u)\n" + spicerun.guide(5e-6, 10e-6)
-
-
-def generator(amplitude, envelope):
-    return (f"Venv env 0 {envelope}\n"
-            f"Bgen gen 0 V = {amplitude:.6g} * v(env) * sin(2 * 3.14159265358979 * {CARRIER_HZ:g} * time)\n")
 
 
 def bursts(bits):
@@ -37,7 +19,7 @@ def bursts(bits):
     for index, new in enumerate(levels):
         if new != level:
             start = index * HALF_BIT
-            points += [f"{start:.9g} {level}", f"{start + EDGE:.9g} {new}"]
+            points += [f"{start:.9g} {level}", f"{start + receiver.EDGE:.9g} {new}"]
             level = new
     return "PWL(" + " ".join(points) + ")"
 
@@ -47,14 +29,14 @@ def main():
     vdd = spicerun.parameter("vdd")
 
     # RF LINK GAIN AND IDLE DETECTOR LEVELS
-    idle = spicerun.run("wake_idle", PINS + "Vgen gen 0 dc 0 ac 1\n" + f"""
+    idle = spicerun.run("wake_idle", receiver.PINS + "Vgen gen 0 dc 0 ac 1\n" + f"""
 .control
 op
 let dp = v(xafe.det_p)
 let dn = v(xafe.det_n)
 echo "det_p_off = $&dp"
 echo "det_n_off = $&dn"
-ac lin 1 {CARRIER_HZ:g} {CARRIER_HZ:g}
+ac lin 1 {receiver.CARRIER_HZ:g} {receiver.CARRIER_HZ:g}
 let link = mag(v(rfp) - v(rfn))
 echo "link_gain = $&link"
 .endc
@@ -65,7 +47,7 @@ echo "link_gain = $&link"
     amplitude = carrier / link
 
     # DETECTOR LEVELS UNDER A STEADY CARRIER
-    steady = spicerun.run("wake_steady", PINS + generator(amplitude, "dc 1") + f"""
+    steady = spicerun.run("wake_steady", receiver.PINS + receiver.generator(amplitude, "dc 1") + f"""
 .control
 tran 8n 25u 0 8n
 meas tran det_p_on avg v(xafe.det_p) from=18u to=25u
@@ -80,9 +62,9 @@ meas tran carrier_pp pp carrier from=18u to=25u
     # FRAME FROM THE SETTLED PREAMBLE
     # The carrier holds the step under 3 ns while it is on. With it off, the 40 ns maximum step leaves a quarter
     # of the frame's time points out and gave the same decisions at tt and 10 mV as 8 ns.
-    end = len(BITS) * 2 * HALF_BIT + CLOCK_PERIOD
+    end = len(BITS) * 2 * HALF_BIT + receiver.CLOCK_PERIOD
     on = manchester.envelope(BITS, HALF_BIT)[2]
-    frame = spicerun.run("wake_frame", PINS + generator(amplitude, bursts(BITS)) + f"""
+    frame = spicerun.run("wake_frame", receiver.PINS + receiver.generator(amplitude, bursts(BITS)) + f"""
 .ic v(xafe.det_p)={mean_p:.6f} v(xafe.det_n)={mean_n:.6f}
 .save v(clk) v(cmp_out) v(rfp) v(rfn) v(xafe.det_p) v(xafe.det_n) v(xafe.out_p) v(xafe.out_n)
 .control
@@ -100,7 +82,7 @@ wrdata frame_chain.txt detector swing
     carrier_pp, rfp_pp, rfn_pp = spicerun.need(frame, "carrier_pp", "rfp_pp", "rfn_pp")
 
     # DECODE
-    made = manchester.decisions_from_file(spicerun.folder() / "frame.txt", vdd, CLOCK_PERIOD / 2)
+    made = manchester.decisions_from_file(spicerun.folder() / "frame.txt", vdd, receiver.CLOCK_PERIOD / 2)
     halves = manchester.half_bits(made, 0.0, HALF_BIT, 2 * len(BITS))
     print("recovered half-bits " + "".join(map(str, halves)) + ", sent " + "".join(map(str, manchester.halves_of(BITS))))
     print(f"carrier_mv = {carrier_pp / 2 * 1e3:.4f}")

@@ -102,7 +102,7 @@ Carrier on makes det_p - det_n, in_p - in_n and out_p - out_n rise, and the next
 | controller_tb | lw_ctrl_tb around lw_ctrl and the model, in Icarus and Verilator | failures, unknown_after_reset |
 | controller_flow | the stock OpenROAD flow on lw_ctrl, slow and fast corners with a 5% derate, 20 ns clock | route_violations, setup and hold slack |
 
-The command benches are Python scripts in `tools/` that write ngspice decks around the netlist and corner that the sign-off hands them, or run the model and the logic. Their measurement code (Manchester decoding, bisection, phase margin, the 5 kHz line, the model's fits and listings, miss counting, the flow's reports, the tester's readout) has unit tests in `tests/`. The runs outside CI are in `sweeps/`, each a make target listed below.
+The command benches are Python scripts in `benches/` that write ngspice decks around the netlist and corner that the sign-off hands them, or run the model and the logic. The code that they share is kept in `tools/`. Their measurement code (Manchester decoding, bisection, phase margin, the 5 kHz line, the model's fits and listings, miss counting, the flow's reports, the tester's readout) has unit tests in `tests/`. The runs outside CI are in `sweeps/`, each a make target listed below.
 
 ## Building and checking
 
