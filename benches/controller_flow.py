@@ -1,4 +1,4 @@
-"""Controller flow: the stock ORFS flow on lw_ctrl for sky130hd, then each corner timed on its own."""
+"""Logic flow: the stock ORFS flow on one block for sky130hd (lw_ctrl unless named), then each corner timed on its own."""
 
 import os
 import pathlib
@@ -8,9 +8,7 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "flow" / "lw_ctrl"
-CONFIG = DESIGN / "config.mk"
-SDC = DESIGN / "constraint.sdc"
+FLOW = ROOT / "flow"
 CORNERS = ("slow", "fast")
 NUM_CORES = 2
 
@@ -79,18 +77,18 @@ def run(arguments, log, **options):
     return read(log)
 
 
-def make(arguments, work, log):
+def make(arguments, design, work, log):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowFailed("FLOW_HOME is not set")
-    return run(["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+    return run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / design / 'config.mk'}", f"WORK_HOME={work}",
                 f"NUM_CORES={NUM_CORES}"] + arguments, log)
 
 
-def liberty(corner, work, place):
+def liberty(corner, design, work, place):
     """The corner's Liberty files, as the flow's configuration gives them."""
     name = f"{corner.upper()}_LIB_FILES"
-    text = make([f"print-{name}"], work, place / f"print_{corner}.log")
+    text = make([f"print-{name}"], design, work, place / f"print_{corner}.log")
     found = re.search(rf"^{name}: (.+)$", text, re.M)
     if not found:
         raise FlowFailed(f"the configuration gives no {name}")
@@ -101,10 +99,11 @@ def liberty(corner, work, place):
     return files
 
 
-def time_corner(corner, results, work, place):
+def time_corner(corner, design, results, work, place):
     """One OpenROAD session on the routed block with this corner's Liberty alone and the extracted SPEF."""
-    lines = [f"read_liberty {path}" for path in liberty(corner, work, place)]
-    lines += [f"read_db {results / '6_final.odb'}", f"read_sdc {SDC}", f"read_spef {results / '6_final.spef'}",
+    lines = [f"read_liberty {path}" for path in liberty(corner, design, work, place)]
+    lines += [f"read_db {results / '6_final.odb'}", f"read_sdc {FLOW / design / 'constraint.sdc'}",
+              f"read_spef {results / '6_final.spef'}",
               "set_propagated_clock [all_clocks]",
               "report_worst_slack -max -digits 4", "report_worst_slack -min -digits 4",
               "report_checks -path_delay max", "report_checks -path_delay min"]
@@ -117,7 +116,9 @@ def time_corner(corner, results, work, place):
     return corner_slacks(text)
 
 
-def main():
+def main(design):
+    if not (FLOW / design / "config.mk").is_file():
+        raise FlowFailed(f"flow/{design}/config.mk is missing")
     if not os.environ.get("SIGNOFF_DIR"):
         raise FlowFailed("SIGNOFF_DIR is not set; this script runs as a signoff command bench")
     place = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -125,14 +126,14 @@ def main():
     shutil.rmtree(work, ignore_errors=True)
 
     # STOCK FLOW
-    make(["finish"], work, place / "flow.log")
-    reports = work / "reports" / "sky130hd" / "lw_ctrl" / "base"
-    results = work / "results" / "sky130hd" / "lw_ctrl" / "base"
-    logs = work / "logs" / "sky130hd" / "lw_ctrl" / "base"
+    make(["finish"], design, work, place / "flow.log")
+    reports = work / "reports" / "sky130hd" / design / "base"
+    results = work / "results" / "sky130hd" / design / "base"
+    logs = work / "logs" / "sky130hd" / design / "base"
     violations = route_violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
 
     # SIGN-OFF TIMING, ONE CORNER PER SESSION
-    corners = {corner: time_corner(corner, results, work, place) for corner in CORNERS}
+    corners = {corner: time_corner(corner, design, results, work, place) for corner in CORNERS}
     setup, hold = worst_slacks(corners)
 
     for corner, (corner_setup, corner_hold) in corners.items():
@@ -145,7 +146,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if len(sys.argv) > 2:
+            raise FlowFailed("usage: controller_flow.py [DESIGN]")
+        main(sys.argv[1] if len(sys.argv) == 2 else "lw_ctrl")
     except (FlowFailed, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,4 @@
-"""Controller bench: lw_ctrl_tb around the chain model, compiled and run in Icarus and in Verilator."""
+"""Logic bench: rtl/NAME_tb.sv around rtl/NAME.sv and the chain model, in Icarus and in Verilator (lw_ctrl here)."""
 
 import os
 import pathlib
@@ -7,7 +7,6 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-TOP = "lw_ctrl_tb"
 OFFSETS_MV = (0.3, -0.3)
 SEED = 1
 FIGURES = ("checks", "failures", "unknown_after_reset")
@@ -41,11 +40,12 @@ def read_run(text):
     return figures
 
 
-def sources():
+def sources(design):
     model = sorted(path for path in (ROOT / "model").glob("lw_*.sv") if not path.stem.endswith("_tb"))
     if ROOT / "model" / "lw_model.sv" not in model:
         raise BenchFailed("model/lw_model.sv is missing")
-    return [str(ROOT / "rtl" / "lw_ctrl.sv"), str(ROOT / "rtl" / "lw_ctrl_tb.sv")] + [str(path) for path in model]
+    rtl = [ROOT / "rtl" / f"{design}.sv", ROOT / "rtl" / f"{design}_tb.sv", ROOT / "rtl" / "lw_chain_bench.sv"]
+    return [str(path) for path in rtl + model]
 
 
 def command(arguments, log, **options):
@@ -57,28 +57,30 @@ def command(arguments, log, **options):
 
 
 # BUILDS
-def build_icarus(place):
-    image = place / f"{TOP}.vvp"
-    command(["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", str(image)] + sources(), place / "iverilog.log")
+def build_icarus(place, design):
+    top = f"{design}_tb"
+    image = place / f"{top}.vvp"
+    command(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image)] + sources(design), place / "iverilog.log")
     return ["vvp", "-n", str(image)]
 
 
-def build_verilator(place):
+def build_verilator(place, design):
     # OBJCACHE is cleared so that no compiler cache outside the run folder is used.
     environment = dict(os.environ, OBJCACHE="")
+    top = f"{design}_tb"
     folder = place / "verilator"
     command(["verilator", "--binary", "--timing", "-Wall", "--quiet-stats", "--build-jobs", "2",
-             "--top-module", TOP, "-Mdir", str(folder), "-o", TOP, "-CFLAGS", "-ffp-contract=off"] + sources(),
+             "--top-module", top, "-Mdir", str(folder), "-o", top, "-CFLAGS", "-ffp-contract=off"] + sources(design),
             place / "verilator.log", env=environment)
-    return [str(folder / TOP)]
+    return [str(folder / top)]
 
 
-def main():
+def main(design):
     place = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
     if not os.environ.get("SIGNOFF_DIR") or not place.is_dir():
         raise BenchFailed("SIGNOFF_DIR is not set; this script runs as a signoff command bench")
 
-    builds = {"icarus": build_icarus(place), "verilator": build_verilator(place)}
+    builds = {"icarus": build_icarus(place, design), "verilator": build_verilator(place, design)}
 
     # RUNS, ONE PER OFFSET SIGN
     results = {}
@@ -104,9 +106,13 @@ def main():
     print(f"unknown_after_reset = {unknowns}")
 
 
-if __name__ == "__main__":
+def bench(design):
     try:
-        main()
+        main(design)
     except (BenchFailed, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    bench("lw_ctrl")

@@ -3,7 +3,6 @@
 
 module lw_ctrl_tb;
 
-  localparam real SAMPLE_NS = 1000.0;       // model step, 1 MHz
   localparam real CLOCK_NS = 10000.0;       // comparator clock, 100 kHz
   localparam real SQUARE_HALF_NS = 500000.0;  // tester square, 1 kHz
   localparam real SQUARE_MV = 5.0;
@@ -17,19 +16,18 @@ module lw_ctrl_tb;
   localparam int  SQUARE_HIGH = 104;
 
   // SIGNALS
-  logic sample, clk, rst_n, tmode, phase;
+  logic clk, rst_n, tmode, phase;
   real carrier_mv, test_mv;
   real out_mv;
   logic cmp;
   logic [7:0] count;
   logic done;
 
-  lw_model chain (
-      .sample,
-      .clk,
+  lw_chain_bench chain (
       .tmode,
       .carrier_mv,
       .test_mv,
+      .clk,
       .cmp,
       .out_mv
   );
@@ -43,23 +41,6 @@ module lw_ctrl_tb;
       .count,
       .done
   );
-
-  // CLOCKS
-  // The comparator clock rises 250 ns after a model step, so that a decision never shares a time with one.
-  initial begin
-    sample = 1'b0;
-    forever #(SAMPLE_NS / 2) sample = ~sample;
-  end
-
-  initial begin
-    clk = 1'b0;
-    #250;
-    forever begin
-      clk = 1'b1;
-      #(CLOCK_NS / 2) clk = 1'b0;
-      #(CLOCK_NS / 2);
-    end
-  end
 
   // TESTER SQUARE
   // Its edges fall 3 us after a clock edge, so out_mv crosses zero well away from a decision.
@@ -208,16 +189,7 @@ module lw_ctrl_tb;
     check(result >= SQUARE_LOW && result <= SQUARE_HIGH, $sformatf("back in test mode: count %0d", result));
     drop_phase();
 
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    $display("unknown_after_reset = %0d", unknowns);
-    $finish;
-  end
-
-  // WATCHDOG
-  initial begin
-    #100_000_000;
-    $fatal(1, "the sequence did not end within 100 ms");
+    chain.report(checks, failures, unknowns);
   end
 
 endmodule
