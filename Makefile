@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := lw_bias lw_det lw_tmux lw_bbafb lw_ota lw_cmp
+CELLS := lw_bias lw_prgate lw_det lw_tmux lw_bbafb lw_ota lw_cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3

@@ -1,11 +1,12 @@
 bba_alone, closed-loop gain of the drawn amplifier alone, biased from kit devices
 
 Vsupply vdd 0 {vdd}
-xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm vpr ib_ota lw_bba
+xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm vpr vpr mid_p mid_n 0 vdd ib_ota lw_bba
 
 * BIAS FROM KIT DEVICES
 * vcm from a poly divider. vpr from a replica of the pseudo-resistor fingers at about 1 nA,
-* as in lw_bias, so that f_low tracks the corner and stays far below 1 kHz.
+* as in lw_bias, so that f_low tracks the corner and stays far below 1 kHz. Both pairs take
+* their gates from vpr here, which sets the same small-signal resistance as in the receiver.
 Xra1 vdd na1 0 sky130_fd_pr__res_xhigh_po W=0.69 L=60
 Xra2 na1 na2 0 sky130_fd_pr__res_xhigh_po W=0.69 L=60
 Xra3 na2 na3 0 sky130_fd_pr__res_xhigh_po W=0.69 L=60

@@ -31,7 +31,9 @@ def chain_amplitude(parameters):
     settle = period / 4
     end = settle + PERIODS * period
     envelope = f"PULSE(0 1 {settle:.9g} {receiver.EDGE:g} {receiver.EDGE:g} {period / 2 - receiver.EDGE:.9g} {period:.9g})"
-    spicerun.run("model_burst", receiver.PINS + receiver.generator(CARRIER_MV * 1e-3 / link, envelope) + f"""
+    # The burst's halves hold ten decisions, half the run that fires the fast-settle logic, so its pin is held low.
+    burst = receiver.PINS + receiver.HOLD + receiver.generator(CARRIER_MV * 1e-3 / link, envelope)
+    spicerun.run("model_burst", burst + f"""
 .ic v(xafe.det_p)={mean_p:.6f} v(xafe.det_n)={mean_n:.6f}
 .save v(xafe.out_p) v(xafe.out_n)
 .control

@@ -3,7 +3,9 @@ power, whole receiver idle with the comparator clocked
 .include rf_link.sp
 
 Vsupply vdd 0 {vdd}
-xafe vdd 0 rfp rfn tp tn tmode clk cmp_out lw_afe
+xafe vdd 0 rfp rfn tp tn tmode clk settle cmp_out lw_afe
+Vhold hold 0 0
+Rsettle hold settle 10k
 xlink 0 rfp rfn rf_link
 
 * TESTER PINS AND MODE, HELD

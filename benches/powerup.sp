@@ -5,7 +5,9 @@ powerup, amplifier inputs and outputs after a supply ramp from 0 V
 
 * SUPPLY RAMP, THEN 15 MS
 Vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
-xafe vdd 0 rfp rfn tp tn tmode clk cmp_out lw_afe
+xafe vdd 0 rfp rfn tp tn tmode clk settle cmp_out lw_afe
+Vhold hold 0 0
+Rsettle hold settle 10k
 xlink 0 rfp rfn rf_link
 
 * TESTER PINS AND MODE HELD, CLOCK HELD LOW

@@ -1,21 +1,22 @@
-swing, vg after 50 ms of a Manchester square on the test pins
+swing, vg's common mode after 50 ms of a Manchester square on the test pins
+.include ../spice/lw_afe.spice
+.include rf_link.sp
 
 .param step_mv=3.4 run_ms=50
 Vsupply vdd 0 {vdd}
 
-* BIAS, TEST PATH, AMPLIFIER AND COMPARATOR, CLOCK HELD LOW
-xbias vdd 0 ib_det ib_ota vcm vpr lw_bias
-Xdiode ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
-xtmux vdd 0 mode_high det det tp tn in_p in_n lw_tmux
-xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm vpr ib_ota lw_bba
-xcmp vdd 0 out_p out_n clock_low cmp_out lw_cmp
-Vdet det 0 0.4
+* RECEIVER IN TEST MODE, CLOCK HELD LOW, FAST-SETTLE PIN HELD LOW
+* With the clock held the comparator makes no decisions, so the fast-settle logic has nothing to count.
+xafe vdd 0 rfp rfn tp tn tmode clk settle cmp_out lw_afe
+xlink 0 rfp rfn rf_link
 Vhigh high 0 {vdd}
-Rhigh high mode_high 10k
+Rmode high tmode 10k
 Vlow low 0 0
-Rclock low clock_low 1k
+Rclock low clk 1k
+Rsettle low settle 10k
 
 * MANCHESTER ZEROS AT THE DETECTOR STEP, ON TP ONLY, AS THE DETECTOR GIVES THEM
+* Carrier-on halves run from 50 us + k 100 us for 50 us.
 Vtp tp_src 0 PULSE(0.4 {0.4 + step_mv * 1e-3} 50u 100n 100n {50u - 100n} 100u)
 Vtn tn_src 0 0.4
 Rtp tp_src tp 1k
@@ -25,30 +26,36 @@ Rtn tn_src tn 1k
 .tran 1u {run_ms * 1m} 0 2u
 
 .control
-save vg_p vg_n xbba.vg_p xbba.vg_n out_p out_n
+save xafe.xbba.vg_p xafe.xbba.vg_n xafe.out_p xafe.out_n
 run
+let vg_cm = (v(xafe.xbba.vg_p) + v(xafe.xbba.vg_n)) / 2
+let vg_dm = v(xafe.xbba.vg_p) - v(xafe.xbba.vg_n)
 
-* MEANS OVER THE FIRST AND THE LAST 1 MS
+* REST BEFORE THE SQUARE, THEN THE LAST CARRIER-OFF HALF
 let t_end = time[length(time) - 1]
-let t_from = t_end - 1e-3
-meas tran vgp_end avg v(xbba.vg_p) from=$&t_from to=$&t_end
-meas tran vgn_end avg v(xbba.vg_n) from=$&t_from to=$&t_end
-meas tran vgp_begin avg v(xbba.vg_p) from=0 to=1m
-meas tran vgn_begin avg v(xbba.vg_n) from=0 to=1m
-let cm_shift = ((vgp_end + vgn_end) - (vgp_begin + vgn_begin)) / 2 * 1e3
-let dm_shift = ((vgp_end - vgn_end) - (vgp_begin - vgn_begin)) * 1e3
-let out_dm = v(out_p) - v(out_n)
-meas tran out_high max out_dm from=$&t_from to=$&t_end
-meas tran out_low min out_dm from=$&t_from to=$&t_end
-let swing = (out_high - out_low) / 2 * 1e3
-let t_mid = t_end - 10m
-let t_mid_to = t_mid + 1m
-meas tran vgp_mid avg v(xbba.vg_p) from=$&t_mid to=$&t_mid_to
-meas tran vgn_mid avg v(xbba.vg_n) from=$&t_mid to=$&t_mid_to
-let cm_rate = ((vgp_end + vgn_end) - (vgp_mid + vgn_mid)) / 2 * 1e3 / 10
-echo "vg_cm_shift_mv = $&cm_shift"
-echo "vg_cm_last_mv_per_ms = $&cm_rate"
-echo "vg_dm_shift_mv = $&dm_shift"
-echo "out_half_swing_mv = $&swing"
+let off_from = t_end - 90u
+let off_to = t_end - 60u
+meas tran cm_rest avg vg_cm from=10u to=40u
+meas tran cm_end avg vg_cm from=$&off_from to=$&off_to
+meas tran dm_rest avg vg_dm from=10u to=40u
+meas tran dm_end avg vg_dm from=$&off_from to=$&off_to
+let drift = (cm_end - cm_rest) * 1e3
+let dm_drift = (dm_end - dm_rest) * 1e3
+
+* FALL RATE OVER THE LAST 10 MS, FROM CARRIER-OFF HALVES 10 MS APART
+let early_from = off_from - 10m
+let early_to = off_to - 10m
+meas tran cm_early avg vg_cm from=$&early_from to=$&early_to
+let rate = (cm_end - cm_early) * 1e3 / 10
+
+let out_dm = v(xafe.out_p) - v(xafe.out_n)
+let swing_from = t_end - 1m
+meas tran out_high max out_dm from=$&swing_from to=$&t_end
+meas tran out_low min out_dm from=$&swing_from to=$&t_end
+let half_swing = (out_high - out_low) / 2 * 1e3
+echo "vg_drift_mv = $&drift"
+echo "vg_rate_mv_per_ms = $&rate"
+echo "vg_dm_drift_mv = $&dm_drift"
+echo "out_half_swing_mv = $&half_swing"
 .endc
 .end

@@ -21,7 +21,9 @@ RESOLUTION = 0.6e-3 / 64
 
 PINS = """
 Vsupply vdd 0 {vdd}
-xafe vdd 0 rfp rfn tp tn tmode clk cmp_out lw_afe
+xafe vdd 0 rfp rfn tp tn tmode clk settle cmp_out lw_afe
+Vhold hold 0 0
+Rsettle hold settle 10k
 xlink 0 rfp rfn rf_link
 Vmode mode 0 {vdd}
 Rmode mode tmode 10k

@@ -6,10 +6,12 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 import manchester
 import receiver
+import settle
 import spicerun
 
 HALF_BIT = 50e-6
 BITS = manchester.PREAMBLE_TAIL + manchester.PATTERN
+STRONG = 50e-3  # peak carrier from which the preamble leaves the slicing level at the carrier-off level
 
 
 def bursts(bits):
@@ -24,56 +26,46 @@ def bursts(bits):
     return "PWL(" + " ".join(points) + ")"
 
 
+def settled(levels, carrier):
+    """Detector levels that the preamble leaves the amplifier centred on.
+
+    Up to a carrier whose outputs stay linear the high-pass centres the slicing level on the mean of the carrier's
+    on and off levels. Above STRONG the outputs rail in both halves, the pseudo-resistors' limited currents cancel,
+    and the slicing level stays near the carrier-off level, where the run then starts.
+    """
+    if carrier >= STRONG:
+        return levels["det_p_off"], levels["det_n_off"]
+    return ((levels["det_p_off"] + levels["det_p_on"]) / 2, (levels["det_n_off"] + levels["det_n_on"]) / 2)
+
+
 def main():
     carrier = spicerun.parameter("carrier_mv") * 1e-3
     vdd = spicerun.parameter("vdd")
 
-    # RF LINK GAIN AND IDLE DETECTOR LEVELS
-    idle = spicerun.run("wake_idle", receiver.PINS + "Vgen gen 0 dc 0 ac 1\n" + f"""
-.control
-op
-let dp = v(xafe.det_p)
-let dn = v(xafe.det_n)
-echo "det_p_off = $&dp"
-echo "det_n_off = $&dn"
-ac lin 1 {receiver.CARRIER_HZ:g} {receiver.CARRIER_HZ:g}
-let link = mag(v(rfp) - v(rfn))
-echo "link_gain = $&link"
-.endc
-""")
-    det_p_off, det_n_off, link = spicerun.need(idle, "det_p_off", "det_n_off", "link_gain")
-    if not link > 0:
-        raise spicerun.SimulationFailed("the RF link passes no carrier")
-    amplitude = carrier / link
-
-    # DETECTOR LEVELS UNDER A STEADY CARRIER
-    steady = spicerun.run("wake_steady", receiver.PINS + receiver.generator(amplitude, "dc 1") + f"""
-.control
-tran 8n 25u 0 8n
-meas tran det_p_on avg v(xafe.det_p) from=18u to=25u
-meas tran det_n_on avg v(xafe.det_n) from=18u to=25u
-let carrier = v(rfp) - v(rfn)
-meas tran carrier_pp pp carrier from=18u to=25u
-.endc
-""")
-    det_p_on, det_n_on, _ = spicerun.need(steady, "det_p_on", "det_n_on", "carrier_pp")
-    mean_p, mean_n = (det_p_off + det_p_on) / 2, (det_n_off + det_n_on) / 2
+    # DETECTOR LEVELS, CARRIER OFF AND ON
+    levels = receiver.detector(carrier, "wake")
+    amplitude = levels["amplitude"]
+    start = settled(levels, carrier)
 
     # FRAME FROM THE SETTLED PREAMBLE
     # The carrier holds the step under 3 ns while it is on. With it off, the 40 ns maximum step leaves a quarter
     # of the frame's time points out and gave the same decisions at tt and 10 mV as 8 ns.
     end = len(BITS) * 2 * HALF_BIT + receiver.CLOCK_PERIOD
     on = manchester.envelope(BITS, HALF_BIT)[2]
-    frame = spicerun.run("wake_frame", receiver.PINS + receiver.generator(amplitude, bursts(BITS)) + f"""
-.ic v(xafe.det_p)={mean_p:.6f} v(xafe.det_n)={mean_n:.6f}
-.save v(clk) v(cmp_out) v(rfp) v(rfn) v(xafe.det_p) v(xafe.det_n) v(xafe.out_p) v(xafe.out_n)
+    # The fast-settle logic runs beside the chain, its reset released after the first two clock edges.
+    frame = spicerun.run("wake_frame", receiver.PINS + receiver.generator(amplitude, bursts(BITS))
+                         + settle.logic(vdd, 17e-6) + f"""
+.ic v(xafe.det_p)={start[0]:.6f} v(xafe.det_n)={start[1]:.6f}
+.save v(clk) v(cmp_out) v(settle) v(rfp) v(rfn) v(xafe.det_p) v(xafe.det_n) v(xafe.out_p) v(xafe.out_n)
 .control
+set xtrtol=7
 tran 8n {end:.9g} 0 40n
 let carrier = v(rfp) - v(rfn)
 meas tran carrier_pp pp carrier from={on[0] + 5e-6:.9g} to={on[1] - 5e-6:.9g}
 meas tran rfp_pp pp v(rfp) from={on[0] + 5e-6:.9g} to={on[1] - 5e-6:.9g}
 meas tran rfn_pp pp v(rfn) from={on[0] + 5e-6:.9g} to={on[1] - 5e-6:.9g}
 wrdata frame.txt v(clk) v(cmp_out)
+wrdata frame_settle.txt v(settle)
 let detector = v(xafe.det_p) - v(xafe.det_n)
 let swing = v(xafe.out_p) - v(xafe.out_n)
 wrdata frame_chain.txt detector swing
@@ -88,7 +80,8 @@ wrdata frame_chain.txt detector swing
     print(f"carrier_mv = {carrier_pp / 2 * 1e3:.4f}")
     print(f"rfp_carrier_mv = {rfp_pp / 2 * 1e3:.4f}")
     print(f"rfn_carrier_mv = {rfn_pp / 2 * 1e3:.4f}")
-    print(f"det_step_mv = {((det_p_on - det_n_on) - (det_p_off - det_n_off)) * 1e3:.4f}")
+    print(f"det_step_mv = {levels['step'] * 1e3:.4f}")
+    print(f"pulses = {settle.count_pulses(spicerun.folder() / 'frame_settle.txt', vdd, 0.0, end - receiver.CLOCK_PERIOD)}")
     print(f"bit_errors = {manchester.bit_errors(halves)}")
 
 

@@ -230,22 +230,97 @@ foreach side {-1 1} {
     via $xfbs -3.99 1 2
     hw m2 -3.99 $xfbs [expr {$side*$xfb}] 0.32
     hw m2 -4.68 [expr {$side*$xfb}] [expr {$side*30.0}] 0.32
-    # gates to vpr, ring to vcm
+    # gates up to their own pin, ring to vcm
     via $xmid -3.46 1 2
     vw m2 $xmid -3.46 -0.6 0.3
     via [expr {$side*7.2}] -1.78 1 3
     set xr [expr {$side < 0 ? $ix1-0.715 : $ix2+0.715}]
     via $xr -6.5 1 2
     vw m2 $xr -7.32 -6.5 0.3
+    # mid tap down across the ring, away from the vg and fb wires
+    via $xmid -4.795 1 2
+    vw m2 $xmid -4.795 -7.8 0.3
 }
-hw m2 -0.6 -12.89 12.89 0.3
 hw m3 -1.78 -7.2 7.2 0.3
-pin vpr m2 0 -0.6
+pin g_p m2 -12.89 -0.6
+pin g_n m2 12.89 -0.6
+pin mid_p m2 -12.89 -7.8
+pin mid_n m2 12.89 -7.8
 pin vcm m3 0 -1.78
 pin fb_p m2 [expr {-$xfb}] -4.68
 pin fb_n m2 $xfb -4.68
 pin in_p m2 [expr {-$xin}] -1.5
 pin in_n m2 $xin -1.5
+
+# TIE SWITCHES
+# Each MSA (strips tie, vg, tie) sits in a p-well of its own, with its body tap above the
+# diffusion. Both p-wells share one deep n-well on vdd in the middle, which clears the
+# pseudo-resistor wells by exactly the 6.3 um deep n-well spacing. MSB (tie, fb, tie) and
+# MSC (tie, vcm) sit in the substrate beyond it, MSB under the fb drop. rst and rst_b cross
+# the centre on M1, under the vss plates.
+proc xstart {side x len} { return [expr {$side < 0 ? -$x-$len : $x}] }
+set yt 6.5
+foreach side {-1 1} {
+    set xta1 [expr {$side*3.21}]
+    set xvgd [expr {$side*$xvg}]
+    set xta2 [expr {$side*5.79}]
+    set xtb1 [expr {$side*12.21}]
+    set xfbd [expr {$side*13.5}]
+    set xtb2 [expr {$side*14.79}]
+    set xtc [expr {$side*15.51}]
+    set xvcm [expr {$side*16.8}]
+    set xvcmd [expr {$side*17.4}]
+    fet n [xstart $side 3.065 2.87] $yt 2 1 2 {b 0.32}
+    fet n [xstart $side 12.065 2.87] $yt 2 1 2 {b 0.32}
+    fet n [xstart $side 15.365 1.58] 7.29 0.42 1 1 {b 1.79}
+
+    # MSA body tap
+    tap p [xstart $side 3.065 2.87] 8.87 [expr {[xstart $side 3.065 2.87]+2.87}] 9.28
+    foreach x [list $xta1 $xta2] { vw m1 $x 7.5 9.075 0.23 }
+
+    # vg drain straight down to the pair's vg strap
+    via $xvgd 6.66 1 2
+    vw m2 $xvgd -3.99 6.66 0.32
+
+    # tie from MSA through MSB to MSC
+    hw m1 7.5 $xta2 $xtb1 0.23
+    hw m1 8.85 $xtb1 $xtb2 0.23
+    foreach x [list $xtb1 $xtb2] { vw m1 $x 7.5 8.85 0.23 }
+    hw m1 7.5 $xtb2 $xtc 0.23
+
+    # MSB source onto the fb drop, MSC source down to the vcm ring
+    via $xfbd 7.5 1 2
+    hw m1 7.5 $xvcm $xvcmd 0.23
+    vw m1 $xvcmd -1.78 7.5 0.23
+
+    # substrate tap, to the vss plate between capacitor units
+    tap p [xstart $side 8.6 8.3] 4.2 [expr {[xstart $side 8.6 8.3]+8.3}] 4.61
+    via [expr {$side*9.0}] 4.405 1 3
+}
+hw m1 6.18 -14.145 14.145 0.23
+hw m1 5.5 -16.155 16.155 0.23
+pin rst m1 0 6.18
+pin rst_b m1 0 5.5
+
+# deep n-well and ring on vdd
+# A tie p-well must never sit in a pseudo-resistor well: while rst is high the tie follows its
+# output, and a railed output would forward-bias the p-well into vcm. Only the bottom and top
+# bands are tapped, because rst, rst_b and tie cross the others on M1.
+r dnwell -7.765 4.835 7.765 10.73
+r nwell -8.165 4.435 8.165 5.865
+r nwell -8.165 9.7 8.165 11.13
+r nwell -2.265 5.865 2.265 9.7
+foreach side {-1 1} { r nwell [expr {$side*6.735}] 5.865 [expr {$side*8.165}] 9.7 }
+tap n -7.655 4.65 7.655 5.06
+tap n -7.655 10.21 7.655 10.62
+
+# vdd up the centre line from the PMOS rows
+via 0 -29.35 2 4
+vw m4 0 -29.35 -2.6 0.3
+via 0 -2.6 2 4
+vw m2 0 -2.6 10.415 0.3
+via 0 4.855 1 2
+via 0 10.415 1 2
 
 # CMFB SENSE
 # Sense devices and the reference device of each side share an n-well on cq_a or cq_b.

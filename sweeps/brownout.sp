@@ -6,7 +6,9 @@ brownout, amplifier inputs against outputs after a supply dip and its recovery
 * SUPPLY: UP AT 1 US, DIP AT 15 MS, BACK AFTER THE HOLD, THEN 15 MS
 Vsupply vdd 0 PWL(0 0 1u {vdd} 15m {vdd} {15m + fall_ms * 1m} {dip_v}
 + {15m + fall_ms * 1m + hold_ms * 1m} {dip_v} {15m + fall_ms * 1m + hold_ms * 1m + 1u} {vdd})
-xafe vdd 0 rfp rfn tp tn tmode clk cmp_out lw_afe
+xafe vdd 0 rfp rfn tp tn tmode clk settle cmp_out lw_afe
+Vhold hold 0 0
+Rsettle hold settle 10k
 xlink 0 rfp rfn rf_link
 
 * TESTER PINS AND MODE HELD, CLOCK HELD LOW

@@ -114,12 +114,12 @@ brownout: netlists layout | $(SWEEPS)
 	done; done | tee $(SWEEPS)/brownout.txt
 	test $$(grep -c por_restarted $(SWEEPS)/brownout.txt) -eq 15
 
-# R8: 50 ms of Manchester zeros at the 20 mV carrier's -40 C step on the test pins
+# R8: 50 ms of Manchester zeros at the 20 mV carrier's -40 C step on the test pins (the CI bench, every corner)
 swing: netlists layout | $(SWEEPS)
-	for corner in ss_cold tt; do \
+	for corner in tt ss_cold ss_hot ff_hot; do \
 	  $(SWEEP) swing --corner $$corner --out $(SWEEPS)/swing_$$corner | grep '^swing'; \
 	done | tee $(SWEEPS)/swing.txt
-	test $$(grep -c vg_cm_shift_mv $(SWEEPS)/swing.txt) -eq 2
+	test $$(grep -c vg_drift_mv $(SWEEPS)/swing.txt) -eq 4
 
 # F5: a weak frame on the test path after 50 ms of Manchester zeros at a 300 mV carrier's step
 recovery: netlists layout | $(SWEEPS)

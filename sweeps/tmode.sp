@@ -4,7 +4,9 @@ tmode, test-mode entry and exit with the tester's pins at the stated level, carr
 
 .param pin_level=0.4
 Vsupply vdd 0 {vdd}
-xafe vdd 0 rfp rfn tp tn tmode clk cmp_out lw_afe
+xafe vdd 0 rfp rfn tp tn tmode clk settle cmp_out lw_afe
+Vhold hold 0 0
+Rsettle hold settle 10k
 xlink 0 rfp rfn rf_link
 
 * TESTER PINS AT THE STATED LEVEL, TMODE HIGH FROM ENTRY TO EXIT, CLOCK HELD LOW

@@ -31,7 +31,7 @@ def read_columns(path, count):
     return rows
 
 
-def _level(times, values, at):
+def level_at(times, values, at):
     """Linear interpolation of a sampled waveform at one time."""
     if not times[0] <= at <= times[-1]:
         raise Garbled(f"no sample at {at:.6g} s")
@@ -57,7 +57,7 @@ def decisions(times, clock, output, threshold, hold):
             rise = clock[index] - clock[index - 1]
             edge = times[index - 1] + (times[index] - times[index - 1]) * (threshold - clock[index - 1]) / rise
             if edge + hold <= times[-1]:
-                found.append((edge, int(_level(times, output, edge + hold) > threshold)))
+                found.append((edge, int(level_at(times, output, edge + hold) > threshold)))
     return found
 
 
@@ -77,6 +77,17 @@ def half_bits(made, start, half_bit, count, per_half=5):
             raise Garbled(f"half-bit {index} from {low:.6g} s holds {len(inside)} decisions, not {per_half}")
         values.append(inside[per_half // 2])
     return values
+
+
+def longest_run(bits):
+    """Length of the longest run of equal values."""
+    if not bits:
+        raise Garbled("no decisions")
+    longest = run = 1
+    for before, after in zip(bits, bits[1:]):
+        run = run + 1 if after == before else 1
+        longest = max(longest, run)
+    return longest
 
 
 def halves_of(bits):

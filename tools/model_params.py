@@ -12,7 +12,7 @@ CARRIER_HZ = 13.56e6
 NOISE_BAND = (200.0, 10e3)
 
 # The carrier window is about six detector time constants, and its last 4 us are averaged.
-DETECTOR = receiver.LINK + """Vclock clock 0 0
+DETECTOR = receiver.LINK + receiver.HOLD + """Vclock clock 0 0
 Vamplitude amplitude 0 dc 0
 Venvelope envelope 0 pwl(5u 0 5.5u 1)
 Bgen g0 0 V = v(amplitude) * v(envelope) * sin(2 * 3.14159265358979 * 13.56e6 * time)
@@ -37,12 +37,15 @@ meas tran carrier_pp pp rfd from=31u to=35u
 # with the detector, the switches and the comparator's load in place.
 FRONT_END = """
 Vsupply vdd 0 {vdd}
-xbias vdd 0 ib_det ib_ota vcm vpr lw_bias
+xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b lw_bias
+xgate vdd 0 vcm vpr ib_pr mid_p mid_n g_p g_n lw_prgate
+Vhold hold 0 0
+Rsettle hold settle 10k
 xdet vdd 0 rfp rfn ib_det det_p det_n lw_det
 xlink 0 rfp rfn rf_link
 Vprobe det_p det_probe dc 0 ac 1
 xtmux vdd 0 mode_low det_probe det_n tester tester in_p in_n lw_tmux
-xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm vpr ib_ota lw_bba
+xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm g_p g_n mid_p mid_n rst rst_b ib_ota lw_bba
 xcmp vdd 0 out_p out_n clock_low cmp_out lw_cmp
 Vtester tester_src 0 0.4
 Rtester tester_src tester 10k

@@ -7,8 +7,11 @@ import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+# An operating point that ngspice could not solve falls back to a transient one, which leaves picoamp nodes such
+# as the amplifier inputs wherever the ramp left them, so it counts as a failed run.
 FAULTS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                    r"unable to open|could not find|undefined parameter|measure .* failed", re.I | re.M)
+                    r"unable to open|could not find|undefined parameter|measure .* failed|transient op started",
+                    re.I | re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
 
 
@@ -34,23 +37,23 @@ def parameter(name, default=None):
     return float(value)
 
 
-def preamble():
+def preamble(header=None):
     """Models, corner and cells, then the hand-written levels above the leaf cells."""
-    lines = [f'.include "{environment("SIGNOFF_HEADER")}"', f'.include "{environment("SIGNOFF_NETLIST")}"']
+    lines = [f'.include "{header or environment("SIGNOFF_HEADER")}"', f'.include "{environment("SIGNOFF_NETLIST")}"']
     lines += [f'.include "{ROOT / path}"' for path in ("spice/lw_afe.spice", "benches/rf_link.sp")]
     return "\n".join(lines)
 
 
-def write(name, body):
+def write(name, body, header=None):
     """NAME.sp in the run folder: the preamble, then the body."""
     deck = folder() / f"{name}.sp"
-    deck.write_text(f"* {name}\n{preamble()}\n{body}\n.end\n")
+    deck.write_text(f"* {name}\n{preamble(header)}\n{body}\n.end\n")
     return deck
 
 
-def run(name, body):
+def run(name, body, header=None):
     """Write NAME.sp in the run folder, run it in batch mode, and return its figures as a dict."""
-    deck = write(name, body)
+    deck = write(name, body, header)
     place = deck.parent
     log = place / f"{name}.log"
     with open(log, "w") as stream:
@@ -153,3 +156,19 @@ class _VectorInfo(ctypes.Structure):
 _PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def mismatch_header(sample):
+    """A copy of the corner's header in the run folder that draws mismatch sample `sample`, as signoff's samples do.
+
+    signoff runs sample k with the kit's mismatch switch on and the simulator's seed at k, so the copy gives the
+    same draw as that sample of a mismatch row.
+    """
+    text = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
+    switch = re.compile(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)0\s*$", re.M | re.I)
+    seed = re.compile(r"^(\.option\s+seed\s*=\s*)\d+", re.M | re.I)
+    if len(switch.findall(text)) != 1 or len(seed.findall(text)) != 1:
+        raise SimulationFailed("the header does not set the mismatch switch off and the seed exactly once")
+    copy = folder() / f"header_sample_{sample}.spice"
+    copy.write_text(seed.sub(rf"\g<1>{sample}", switch.sub(r"\g<1>1", text)))
+    return copy

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 190 {}
-T {@symname} -50 195 0 0 0.3 0.3 {}
+B 4 -60 -10 60 310 {}
+T {@symname} -50 315 0 0 0.3 0.3 {}
 T {@name} -50 -30 0 0 0.3 0.3 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
@@ -34,6 +34,24 @@ T {out_p} -55 114 0 0 0.2 0.2 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=out_n dir=in}
 L 4 -80 140 -60 140 {}
 T {out_n} -55 134 0 0 0.2 0.2 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vpr dir=in}
+B 5 -82.5 157.5 -77.5 162.5 {name=g_p dir=in}
 L 4 -80 160 -60 160 {}
-T {vpr} -55 154 0 0 0.2 0.2 {}
+T {g_p} -55 154 0 0 0.2 0.2 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=g_n dir=in}
+L 4 -80 180 -60 180 {}
+T {g_n} -55 174 0 0 0.2 0.2 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=mid_p dir=inout}
+L 4 -80 200 -60 200 {}
+T {mid_p} -55 194 0 0 0.2 0.2 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=mid_n dir=inout}
+L 4 -80 220 -60 220 {}
+T {mid_n} -55 214 0 0 0.2 0.2 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=vcm dir=in}
+L 4 -80 240 -60 240 {}
+T {vcm} -55 234 0 0 0.2 0.2 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=rst dir=in}
+L 4 -80 260 -60 260 {}
+T {rst} -55 254 0 0 0.2 0.2 {}
+B 5 -82.5 277.5 -77.5 282.5 {name=rst_b dir=in}
+L 4 -80 280 -60 280 {}
+T {rst_b} -55 274 0 0 0.2 0.2 {}

@@ -14,30 +14,36 @@ T {COMMON-MODE REFERENCE} 700 -960 0 0 0.3 0.3 {}
 T {PSEUDO-RESISTOR GATE BIAS} 1200 -960 0 0 0.3 0.3 {}
 T {A stack of 25 unit fingers in series divides the core
 current by about 190, so the replica needs fewer fingers
-for the pseudo-resistor's picoamps. vrep settles in about
+for the pseudo-resistor's picoamps. vpr settles in about
 3 ms after power-up, because this current charges the
-replica gate.} 1200 -920 0 0 0.2 0.2 {}
-T {RESET OF VPR} 1700 -960 0 0 0.3 0.3 {}
-T {During reset vpr sits about a threshold below vdd,
-where the pseudo-resistors tie vg to out, and the
-replica is cut off to keep vcm free and let vrep
-settle. At release vpr takes vrep. A PMOS pull-up
-kept the operating points of the benches from
-converging.} 1700 -920 0 0 0.2 0.2 {}
+replica gate. vpr is the replica node itself and has no
+switch, so lw_prgate sees it during reset as well.} 1200 -920 0 0 0.2 0.2 {}
+T {GATE STEP REFERENCE} 1700 -960 0 0 0.3 0.3 {}
+T {lw_prgate mirrors this sink into its
+replica and both sides, which hold each
+pair's gate vpr - vcm above its own
+middle node.} 1700 -920 0 0 0.2 0.2 {}
 T {POWER-ON RESET TIMER} 2200 -960 0 0 0.3 0.3 {}
 T {CT hangs from vdd, so tm starts at vdd and a 1.3 nA sink drains it in 4 to 10 ms.
 Reset is asserted by high nodes only, because the gmin and source steps of an
 operating point pull every node low and must find the released state. The sink
 copies a PMOS stack, because 1 um NMOS fingers at ng spread 3.5 times over corners.} 2200 -920 0 0 0.2 0.2 {}
+T {The first gate is a NOR, so a settle pulse asserts the same reset for as long as it
+is high. tm is already held low by then and the timer does not restart. rst and
+rst_b drive the amplifier's tie switches, which hold vg to out during reset.} 2200 -800 0 0 0.2 0.2 {}
 T {WIRE LOADS} -900 100 0 0 0.3 0.3 {}
 C {iopin.sym} -1100 -700 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1100 40 0 1 {name=p2 lab=vss}
-C {opin.sym} 3500 -300 0 0 {name=p3 lab=ib_det}
-C {opin.sym} 3500 -260 0 0 {name=p4 lab=ib_ota}
-C {opin.sym} 3500 -220 0 0 {name=p5 lab=vcm}
-C {opin.sym} 3500 -180 0 0 {name=p6 lab=vpr}
-N -1100 -700 3270 -700 {lab=vdd}
-N -1100 40 3270 40 {lab=vss}
+C {ipin.sym} -1100 -300 0 0 {name=p3 lab=settle}
+C {opin.sym} 3650 -300 0 0 {name=p4 lab=ib_det}
+C {opin.sym} 3650 -260 0 0 {name=p5 lab=ib_ota}
+C {opin.sym} 3650 -220 0 0 {name=p6 lab=ib_pr}
+C {opin.sym} 3650 -180 0 0 {name=p7 lab=vcm}
+C {opin.sym} 3650 -140 0 0 {name=p8 lab=vpr}
+C {opin.sym} 3650 -100 0 0 {name=p9 lab=rst}
+C {opin.sym} 3650 -60 0 0 {name=p10 lab=rst_b}
+N -1100 -700 3400 -700 {lab=vdd}
+N -1100 40 3400 40 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -620 -600 0 0 {name=MPA W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -640 -600 0 0 {name=l1 lab=pg}
 C {lab_pin.sym} -600 -600 0 1 {name=l2 lab=vdd}
@@ -154,30 +160,25 @@ N 1300 -330 1300 -360 {lab=np[24]}
 C {lab_pin.sym} 1300 -360 0 1 {name=l39 lab=np[24]}
 T {1.3 nA stack, core finger,
 25 in series} 1400 -460 0 0 0.2 0.2 {}
-N 1300 -270 1300 -180 {lab=vrep}
+N 1300 -270 1300 -180 {lab=vpr}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -150 0 0 {name=MNR W=436.8 L=4 nf=1040 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1260 -150 1260 -210 {lab=vrep}
-N 1260 -210 1300 -210 {lab=vrep}
+N 1260 -150 1260 -210 {lab=vpr}
+N 1260 -210 1300 -210 {lab=vpr}
+N 1300 -240 1420 -240 {lab=vpr}
+C {lab_pin.sym} 1420 -240 0 1 {name=l41 lab=vpr}
 N 1300 -150 1300 -120 {lab=vcm}
 N 1300 -120 1300 -90 {lab=vcm}
 C {lab_pin.sym} 1300 -90 0 1 {name=l40 lab=vcm}
 T {replica of 0.42/4 pseudo-resistor fingers,
 40 GOhm a pair} 1310 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 -600 0 0 {name=MNU W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1760 -600 0 0 {name=l41 lab=rst}
-C {lab_pin.sym} 1800 -600 0 1 {name=l42 lab=vss}
-N 1800 -700 1800 -630 {lab=vdd}
-N 1800 -570 1800 -480 {lab=vpr}
-N 1800 -520 1900 -520 {lab=vpr}
-C {lab_pin.sym} 1900 -520 0 1 {name=l43 lab=vpr}
-T {pull-up, gate load only} 1810 -555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 -450 0 0 {name=MNP W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1760 -450 0 0 {name=l44 lab=rst_b}
-C {lab_pin.sym} 1800 -450 0 1 {name=l45 lab=vss}
-N 1800 -420 1800 -240 {lab=vrep}
-N 1800 -240 1300 -240 {lab=vrep}
-C {lab_wire.sym} 1560 -240 0 0 {name=l46 lab=vrep}
-T {pass for nA, off in reset} 1810 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 -300 0 0 {name=MNPR W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1760 -300 0 0 {name=l42 lab=ng}
+C {lab_pin.sym} 1800 -300 0 1 {name=l43 lab=vss}
+N 1800 -330 1800 -380 {lab=ib_pr}
+C {lab_pin.sym} 1800 -380 0 1 {name=l44 lab=ib_pr}
+N 1800 -270 1800 40 {lab=vss}
+T {sink for lw_prgate, a tenth of
+a core unit, 21 nA at tt} 1810 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 -600 0 0 {name=MPT[1] W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 -600 0 0 {name=l47 lab=pg}
 C {lab_pin.sym} 2300 -600 0 1 {name=l48 lab=vdd}
@@ -223,54 +224,71 @@ N 2760 -180 2760 -220 {lab=tm}
 N 2760 -220 2520 -220 {lab=tm}
 N 2760 -120 2760 40 {lab=vss}
 T {snap and hold, minimum} 2770 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2980 -400 0 0 {name=MPI1 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3000 -400 0 1 {name=l63 lab=vdd}
-N 3000 -700 3000 -430 {lab=vdd}
-T {weak side, low threshold} 3010 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2980 -560 0 0 {name=MPI1 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3000 -560 0 1 {name=l63 lab=vdd}
+N 3000 -700 3000 -590 {lab=vdd}
+T {weak side, low threshold} 3100 -575 0 0 0.2 0.2 {}
+N 3000 -530 3000 -470 {lab=rst_x}
+C {lab_pin.sym} 3000 -500 0 0 {name=l69 lab=rst_x}
+C {sky130_fd_pr/pfet_01v8.sym} 2980 -440 0 0 {name=MPI1S W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2960 -440 0 0 {name=l70 lab=settle}
+C {lab_pin.sym} 3000 -440 0 1 {name=l71 lab=vdd}
+T {in series, short to keep
+the weak side as it was} 3100 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2980 -280 0 0 {name=MNI1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3000 -280 0 1 {name=l64 lab=vss}
 N 3000 -250 3000 40 {lab=vss}
 T {strong side, low threshold} 3010 -225 0 0 0.2 0.2 {}
-N 2960 -400 2960 -280 {lab=tm}
-N 2520 -340 2960 -340 {lab=tm}
-N 3000 -370 3000 -310 {lab=rst_b}
-N 3000 -340 3230 -340 {lab=rst_b}
-C {lab_wire.sym} 3130 -340 0 0 {name=l65 lab=rst_b}
-C {sky130_fd_pr/pfet_01v8.sym} 3250 -400 0 0 {name=MPI2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3270 -400 0 1 {name=l66 lab=vdd}
-N 3270 -700 3270 -430 {lab=vdd}
-T {minimum inverter} 3280 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3250 -280 0 0 {name=MNI2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3270 -280 0 1 {name=l67 lab=vss}
-N 3270 -250 3270 40 {lab=vss}
-T {minimum inverter} 3280 -225 0 0 0.2 0.2 {}
-N 3230 -400 3230 -280 {lab=rst_b}
-N 3270 -370 3270 -310 {lab=rst}
-N 3270 -340 3370 -340 {lab=rst}
-C {lab_pin.sym} 3370 -340 0 1 {name=l68 lab=rst}
-N -960 200 960 200 {lab=vss}
-C {lab_pin.sym} -960 200 0 0 {name=l69 lab=vss}
+N 2880 -560 2880 -280 {lab=tm}
+N 2880 -560 2960 -560 {lab=tm}
+N 2880 -280 2960 -280 {lab=tm}
+N 2520 -340 2880 -340 {lab=tm}
+N 3000 -410 3000 -310 {lab=rst_b}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 -280 0 0 {name=MNI1S W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3160 -280 0 0 {name=l72 lab=settle}
+C {lab_pin.sym} 3200 -280 0 1 {name=l73 lab=vss}
+N 3200 -340 3200 -310 {lab=rst_b}
+N 3200 -250 3200 40 {lab=vss}
+T {as MNI1} 3210 -225 0 0 0.2 0.2 {}
+N 3000 -340 3360 -340 {lab=rst_b}
+C {lab_wire.sym} 3290 -340 0 0 {name=l65 lab=rst_b}
+C {sky130_fd_pr/pfet_01v8.sym} 3380 -400 0 0 {name=MPI2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3400 -400 0 1 {name=l66 lab=vdd}
+N 3400 -700 3400 -430 {lab=vdd}
+T {minimum inverter} 3410 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3380 -280 0 0 {name=MNI2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3400 -280 0 1 {name=l67 lab=vss}
+N 3400 -250 3400 40 {lab=vss}
+T {minimum inverter} 3410 -225 0 0 0.2 0.2 {}
+N 3360 -400 3360 -280 {lab=rst_b}
+N 3400 -370 3400 -310 {lab=rst}
+N 3400 -340 3500 -340 {lab=rst}
+C {lab_pin.sym} 3500 -340 0 1 {name=l68 lab=rst}
+N -960 200 1120 200 {lab=vss}
+C {lab_pin.sym} -960 200 0 0 {name=l74 lab=vss}
 C {capa.sym} -800 170 0 0 {name=CW_ng m=1 value=5f}
-C {lab_pin.sym} -800 140 0 0 {name=l70 lab=ng}
+C {lab_pin.sym} -800 140 0 0 {name=l75 lab=ng}
 C {capa.sym} -640 170 0 0 {name=CW_pg m=1 value=5f}
-C {lab_pin.sym} -640 140 0 0 {name=l71 lab=pg}
+C {lab_pin.sym} -640 140 0 0 {name=l76 lab=pg}
 C {capa.sym} -480 170 0 0 {name=CW_nr m=1 value=5f}
-C {lab_pin.sym} -480 140 0 0 {name=l72 lab=nr}
+C {lab_pin.sym} -480 140 0 0 {name=l77 lab=nr}
 C {capa.sym} -320 170 0 0 {name=CW_su m=1 value=5f}
-C {lab_pin.sym} -320 140 0 0 {name=l73 lab=su}
+C {lab_pin.sym} -320 140 0 0 {name=l78 lab=su}
 C {capa.sym} -160 170 0 0 {name=CW_vcm m=1 value=5f}
-C {lab_pin.sym} -160 140 0 0 {name=l74 lab=vcm}
-C {capa.sym} 0 170 0 0 {name=CW_vrep m=1 value=5f}
-C {lab_pin.sym} 0 140 0 0 {name=l75 lab=vrep}
-C {capa.sym} 160 170 0 0 {name=CW_vpr m=1 value=5f}
-C {lab_pin.sym} 160 140 0 0 {name=l76 lab=vpr}
-C {capa.sym} 320 170 0 0 {name=CW_tm m=1 value=5f}
-C {lab_pin.sym} 320 140 0 0 {name=l77 lab=tm}
+C {lab_pin.sym} -160 140 0 0 {name=l79 lab=vcm}
+C {capa.sym} 0 170 0 0 {name=CW_vpr m=1 value=5f}
+C {lab_pin.sym} 0 140 0 0 {name=l80 lab=vpr}
+C {capa.sym} 160 170 0 0 {name=CW_tm m=1 value=5f}
+C {lab_pin.sym} 160 140 0 0 {name=l81 lab=tm}
+C {capa.sym} 320 170 0 0 {name=CW_rst_x m=1 value=5f}
+C {lab_pin.sym} 320 140 0 0 {name=l82 lab=rst_x}
 C {capa.sym} 480 170 0 0 {name=CW_rst m=1 value=5f}
-C {lab_pin.sym} 480 140 0 0 {name=l78 lab=rst}
+C {lab_pin.sym} 480 140 0 0 {name=l83 lab=rst}
 C {capa.sym} 640 170 0 0 {name=CW_rst_b m=1 value=5f}
-C {lab_pin.sym} 640 140 0 0 {name=l79 lab=rst_b}
+C {lab_pin.sym} 640 140 0 0 {name=l84 lab=rst_b}
 C {capa.sym} 800 170 0 0 {name=CW_ib_det m=1 value=5f}
-C {lab_pin.sym} 800 140 0 0 {name=l80 lab=ib_det}
+C {lab_pin.sym} 800 140 0 0 {name=l85 lab=ib_det}
 C {capa.sym} 960 170 0 0 {name=CW_ib_ota m=1 value=5f}
-C {lab_pin.sym} 960 140 0 0 {name=l81 lab=ib_ota}
+C {lab_pin.sym} 960 140 0 0 {name=l86 lab=ib_ota}
+C {capa.sym} 1120 170 0 0 {name=CW_ib_pr m=1 value=5f}
+C {lab_pin.sym} 1120 140 0 0 {name=l87 lab=ib_pr}

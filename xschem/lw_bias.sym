@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 130 {}
-T {@symname} -50 135 0 0 0.3 0.3 {}
+B 4 -60 -10 60 210 {}
+T {@symname} -50 215 0 0 0.3 0.3 {}
 T {@name} -50 -30 0 0 0.3 0.3 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
@@ -16,15 +16,27 @@ T {vdd} -55 -6 0 0 0.2 0.2 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=vss dir=inout}
 L 4 -80 20 -60 20 {}
 T {vss} -55 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=ib_det dir=out}
+B 5 -82.5 37.5 -77.5 42.5 {name=settle dir=in}
 L 4 -80 40 -60 40 {}
-T {ib_det} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=ib_ota dir=out}
+T {settle} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=ib_det dir=out}
 L 4 -80 60 -60 60 {}
-T {ib_ota} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=vcm dir=out}
+T {ib_det} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=ib_ota dir=out}
 L 4 -80 80 -60 80 {}
-T {vcm} -55 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vpr dir=out}
+T {ib_ota} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=ib_pr dir=out}
 L 4 -80 100 -60 100 {}
-T {vpr} -55 94 0 0 0.2 0.2 {}
+T {ib_pr} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vcm dir=out}
+L 4 -80 120 -60 120 {}
+T {vcm} -55 114 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=vpr dir=out}
+L 4 -80 140 -60 140 {}
+T {vpr} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=rst dir=out}
+L 4 -80 160 -60 160 {}
+T {rst} -55 154 0 0 0.2 0.2 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=rst_b dir=out}
+L 4 -80 180 -60 180 {}
+T {rst_b} -55 174 0 0 0.2 0.2 {}

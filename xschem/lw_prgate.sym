@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -10 60 190 {}
+T {@symname} -50 195 0 0 0.3 0.3 {}
+T {@name} -50 -30 0 0 0.3 0.3 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
+L 4 -80 0 -60 0 {}
+T {vdd} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vss dir=inout}
+L 4 -80 20 -60 20 {}
+T {vss} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=vcm dir=in}
+L 4 -80 40 -60 40 {}
+T {vcm} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=vpr dir=in}
+L 4 -80 60 -60 60 {}
+T {vpr} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=ib_pr dir=in}
+L 4 -80 80 -60 80 {}
+T {ib_pr} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=mid_p dir=in}
+L 4 -80 100 -60 100 {}
+T {mid_p} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=mid_n dir=in}
+L 4 -80 120 -60 120 {}
+T {mid_n} -55 114 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=g_p dir=out}
+L 4 -80 140 -60 140 {}
+T {g_p} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=g_n dir=out}
+L 4 -80 160 -60 160 {}
+T {g_n} -55 154 0 0 0.2 0.2 {}
