@@ -3,13 +3,13 @@ bba_ac, closed-loop response of the amplifier through the test path, comparator 
 Vsupply vdd 0 {vdd}
 
 * BIAS, TEST PATH, AMPLIFIER AND COMPARATOR
-xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b lw_bias
+xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b por lw_bias
 xgate vdd 0 vcm vpr ib_pr mid_p mid_n g_p g_n lw_prgate
 Vhold hold 0 0
 Rsettle hold settle 10k
 Xdiode ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
 xtmux vdd 0 mode_high det det tp tn in_p in_n lw_tmux
-xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm g_p g_n mid_p mid_n rst rst_b ib_ota lw_bba
+xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm g_p g_n mid_p mid_n rst rst_b por settle ib_ota lw_bba
 xcmp vdd 0 out_p out_n clock_low cmp_out lw_cmp
 
 * TESTER PINS AT THE DETECTOR LEVEL, MODE HIGH, CLOCK HELD LOW
@@ -22,6 +22,10 @@ Vhigh high 0 {vdd}
 Rhigh high mode_high 10k
 Vlow low 0 0
 Rclock low clock_low 1k
+
+* At the receiver's gmin of 1e-14 S two of the ten mismatch samples solved the bias core into a false
+* state (vcm at -1.3 V); at 1e-13 S every corner and sample solves, with the same figures elsewhere.
+.option gmin=1e-13
 
 .control
 save vdd in_p in_n out_p out_n vcm vpr xbba.vg_p xbba.vg_n xbba.xota.tail

@@ -1,7 +1,7 @@
 bba_alone, closed-loop gain of the drawn amplifier alone, biased from kit devices
 
 Vsupply vdd 0 {vdd}
-xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm vpr vpr mid_p mid_n 0 vdd ib_ota lw_bba
+xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm vpr vpr mid_p mid_n 0 vdd 0 0 ib_ota lw_bba
 
 * BIAS FROM KIT DEVICES
 * vcm from a poly divider. vpr from a replica of the pseudo-resistor fingers at about 1 nA,

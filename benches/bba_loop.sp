@@ -3,7 +3,7 @@ bba_loop, DM and CM loop gain of the amplifier by double injection at the OTA ou
 Vsupply vdd 0 {vdd}
 
 * BIAS AND INPUT PATH
-xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b lw_bias
+xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b por lw_bias
 xgate vdd 0 vcm vpr ib_pr mid_p mid_n g_p g_n lw_prgate
 Vhold hold 0 0
 Rsettle hold settle 10k
@@ -18,7 +18,7 @@ Rclock low clock_low 1k
 
 * AMPLIFIER WITH THE PROBE BETWEEN OTA OUTPUTS (ox) AND THE FED-BACK SIDE (out)
 * The CMFB senses the fed-back side, so one probe pair breaks the DM and the CM loop alike.
-xbba vdd 0 in_p in_n ox_p ox_n out_p out_n vcm g_p g_n mid_p mid_n rst rst_b ib_ota lw_bba
+xbba vdd 0 in_p in_n ox_p ox_n out_p out_n vcm g_p g_n mid_p mid_n rst rst_b por settle ib_ota lw_bba
 Vinj_p out_p ox_p dc 0 ac 0
 Vinj_n out_n ox_n dc 0 ac 0
 Iinj_p 0 ox_p dc 0 ac 0

@@ -3,7 +3,7 @@ Lugwake detector step at 10, 12 and 20 mV carrier
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b lw_bias
+xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b por lw_bias
 Vhold hold 0 0
 Rsettle hold settle 10k
 XMO1 ib_ota ib_ota vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'

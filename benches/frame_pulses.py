@@ -10,7 +10,7 @@ import spicerun
 import testpath
 
 CARRIER = 10e-3
-SAMPLE = 1  # the threshold run's sample whose trip lies nearest its mean plus three sigma (design notes)
+SAMPLE = 14  # the threshold run's sample farthest from its mean, 2.2 sigma (design notes, Wake range)
 WORDS = 2
 LEAD_BITS = 3  # preamble bits clocked before the first word
 # A half-bit longer by a twelfth of the clock period moves the decisions across the whole period over one word's

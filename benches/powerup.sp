@@ -18,24 +18,24 @@ Vlow low 0 0
 Rmode low tmode 10k
 Rclock low clk 1k
 
-* The window covers the power-on reset, which releases vpr after 4 to 10 ms, and
-* about 5 ms of settling after it.
+* The window covers the power-on reset, which opens the tie switches after 4 to 10 ms,
+* and about 5 ms of settling after it.
 .option method=gear
-.tran 1u {ramp_us*1u + 15m} 0 50u uic
+.tran 1u {ramp_us*1u + 15m} 0 10u uic
 
 .control
 set num_threads=1
-save v(vdd) v(xafe.vpr) v(xafe.vcm) v(xafe.out_p) v(xafe.out_n) v(xafe.xbba.vg_p) v(xafe.xbba.vg_n)
+save v(vdd) v(xafe.por) v(xafe.vcm) v(xafe.out_p) v(xafe.out_n) v(xafe.xbba.vg_p) v(xafe.xbba.vg_n)
 run
 
 * RESET RELEASE
-* vpr falls from vdd to its replica level once. With no fall found, the vg figures
+* por falls once, when the power-on timer runs out. With no fall found, the vg figures
 * get a sentinel, because a reset that never releases also holds vg at out.
 let last = length(time) - 1
 let vdd_end = v(vdd)[last]
 let vdd_half = vdd_end / 2
 let por_release_s = -1
-meas tran por_release_s when v(xafe.vpr)=$&vdd_half fall=last
+meas tran por_release_s when v(xafe.por)=$&vdd_half fall=last
 let por_ms = por_release_s * 1e3
 
 * STATE AT THE END

@@ -7,7 +7,7 @@ Lugwake bias start-up after a supply ramp
 Vdd vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 
 * DEVICE UNDER TEST
-xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b lw_bias
+xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b por lw_bias
 Vhold hold 0 0
 Rsettle hold settle 10k
 

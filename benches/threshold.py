@@ -66,6 +66,23 @@ def ones(session, amplitude, vdd):
     return sum(chosen)
 
 
+def sign_at_rest(ones_at, window, resolution):
+    """+1 when the decisions with no input are all 0, -1 when they are all 1.
+
+    Decisions that split with no input put the trip within a cell of zero, which one cell of square either
+    way must then decide (0 is returned); anything else fails.
+    """
+    resting = ones_at(0.0)
+    if resting == 0:
+        return 1
+    if resting == window:
+        return -1
+    if ones_at(resolution) == window and ones_at(-resolution) == 0:
+        return 0
+    raise manchester.Garbled(f"with no input the comparator gave {resting} ones in {window}, "
+                             "and one cell either way did not decide them")
+
+
 def main():
     vdd = spicerun.parameter("vdd")
     session = spicerun.Session("threshold", PINS + CLOCK + PROBE)
@@ -79,10 +96,12 @@ def main():
     # SIGN OF THE THRESHOLD, FROM THE DECISIONS WITH NO INPUT
     # Each probe reads WINDOW decisions from SETTLE clocks after the square's first edge, so that the
     # amplifier has settled and the input capacitors have not yet drooped.
-    resting = ones(session, 0.0, vdd)
-    if resting not in (0, WINDOW):
-        raise manchester.Garbled(f"with no input the comparator gave {resting} ones in {WINDOW}")
-    sign = 1 if resting == 0 else -1
+    sign = sign_at_rest(lambda amplitude: ones(session, amplitude, vdd), WINDOW, RESOLUTION)
+    if sign == 0:
+        print(f"det_level_v = {level:.5f}")
+        print("probes = 3")
+        print("trip_mv = 0.00000")
+        return
     seen = {0.0: False}
 
     def flipped(amplitude):

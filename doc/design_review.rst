@@ -169,3 +169,69 @@ Review of the first cut
      - high
      - Not mended. Three attempts are recorded in the design notes. The last, output trackers that pull vpr down with a railed output, read 0 errors at 100 and 300 mV in scratch runs, but in the whole run their DC loop left mismatch samples in false operating points, the threshold bench found no trip in 18 of 30 samples, and brown-outs at ss_cold did not finish, so they were taken out. A fourth, a pseudo-resistor whose gate is held a fixed battery above its own middle node, mended the swing and recovery runs in scratch copies but needed a clamp on vg to reach an operating point and still lost one of two ss_cold mismatch samples, so it was not drawn. Listed as open.
      - Pending: own rows wake_300mv at tt and ff_hot, which wait for the repair. ``make recovery`` (50 ms of zeros at a 300 mV carrier's step on the test path, then the frame at a 10 mV carrier's step) reads 5 bit errors at tt on the extracted amplifier, with vg's CM 356 mV down after the strong input and 264 mV down after the frame
+
+
+Review of the plan after the first release
+------------------------------------------
+
+One reviewer read the specification, the released design and the plan for the work after it (no drift of vg under large swings, the carrier on the followers' wells, the pattern correlator, the rest of the chain drawn, the CI budget), then read the rewritten wake-range section again (W1 to W5). N3, N4 and N5 concern the later drawings and the correlator, which are not built yet, so their tests are pending with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - Output clamps cannot hold the outputs near vcm: the second stage sinks about 0.47 mA at 150 mV below vcm.
+     - high
+     - No clamps. The pseudo-resistors are made odd and limited instead.
+     - overload at tt and ff_hot: outputs rail in both halves of a 50 and a 300 mV carrier's step and the word still decodes with 0 errors.
+   * - N2
+     - No output limit stops vg's common-mode walk while the pseudo-resistor's current is set by its lower terminal.
+     - high
+     - Each pair's gate is held vpr - vcm above its own middle node (lw_prgate), so the pair is odd and passes a few picoamps at most.
+     - swing at every corner (row vg_drift at tt, ss_cold and ss_hot; stretch row vg_drift_ff_hot); overload_vg_cm at tt, with a stretch row at ff_hot. FFHOTNOTE
+   * - N3
+     - Drawing lw_det and lw_cmp would strand both planted circuit faults in their schematics.
+     - high
+     - Each circuit fault becomes one patch to the schematic and the layout script alike, when those cells are drawn.
+     - Pending with the drawn detector and comparator. Both faults are still caught on the schematics in this run.
+   * - N4
+     - Drawing lw_bias would add about 7 minutes to each wake run.
+     - high
+     - lw_bias stays schematic. The new gate-step cell lw_prgate also stays schematic (20 devices).
+     - Pending with the rest of the chain drawn. The CI times of this run are in the design notes.
+   * - N5
+     - A false-wake figure that assumes random decisions undercounts silence, where the comparator follows its offset.
+     - medium
+     - For the pattern correlator, which is not built yet.
+     - Pending with lw_corr.
+   * - W1
+     - A fast-settle trigger at ten or eleven equal decisions fires inside valid frames.
+     - high
+     - lw_settle fires at 20 equal decisions, for two clocks.
+     - settle_tb (runs of 19 and 20, frames with runs of 10 and 11, the model's 20 mV frame); the planted fault lw_settle_short_run (a run of 10) fails settle_bench; frame_pulses reads 0 pulses on the threshold run's farthest sample over the whole clock phase; wake and overload count pulses.
+   * - W2
+     - The limited element never centres a strong Manchester signal, and a steady carrier leaves up to 186 mV on vg.
+     - high
+     - Strong wake runs start from the carrier-off level; after a steady carrier the fast-settle pulse joins the two amplifier inputs and the two outputs.
+     - steady at tt (a 300 mV carrier's step for 3 ms, then a 10 mV preamble and word); wake_300mv (stretch) and make wake-range.
+   * - W3
+     - No row could see the pulse: it was off in test mode, where the strong benches run.
+     - high
+     - The pulse has its own enable, apart from tmode; the test-path benches run with it on, and the comparator is clocked only around the events.
+     - overload_pulses, steady's pulse counts, frame_pulses, and the wake bench's pulse count.
+   * - W4
+     - The common-mode rows counted the input's own common-mode step as drift.
+     - medium
+     - vg's common mode is read in a carrier-off half-bit against its rest at the same input level.
+     - swing, overload and steady read it that way.
+   * - W5
+     - An NMOS pair beside a PMOS pair cannot be biased.
+     - low
+     - Candidate struck.
+     - None needed.

@@ -257,7 +257,7 @@ pin in_n m2 $xin -1.5
 # diffusion. Both p-wells share one deep n-well on vdd in the middle, which clears the
 # pseudo-resistor wells by exactly the 6.3 um deep n-well spacing. MSB (tie, fb, tie) and
 # MSC (tie, vcm) sit in the substrate beyond it, MSB under the fb drop. rst and rst_b cross
-# the centre on M1, under the vss plates.
+# the centre on M1, under the vss plates, and por crosses above the deep n-well.
 proc xstart {side x len} { return [expr {$side < 0 ? -$x-$len : $x}] }
 set yt 6.5
 foreach side {-1 1} {
@@ -297,15 +297,62 @@ foreach side {-1 1} {
     tap p [xstart $side 8.6 8.3] 4.2 [expr {[xstart $side 8.6 8.3]+8.3}] 4.61
     via [expr {$side*9.0}] 4.405 1 3
 }
-hw m1 6.18 -14.145 14.145 0.23
+hw m1 6.18 -5.145 5.145 0.23
 hw m1 5.5 -16.155 16.155 0.23
 pin rst m1 0 6.18
 pin rst_b m1 0 5.5
 
+# MSB gates up to por
+foreach side {-1 1} {
+    hw m1 6.18 [expr {$side*12.855}] [expr {$side*14.145}] 0.23
+    via [expr {$side*12.6}] 6.18 1 2
+    vw m2 [expr {$side*12.6}] 6.18 11.6 0.3
+    via [expr {$side*12.6}] 11.6 1 2
+}
+hw m1 11.6 -12.6 12.6 0.23
+pin por m1 0 11.6
+
+# EQUALIZING SWITCHES
+# MSE (fb_p, fb_n, fb_p) above MSD (tie_n, tie_p, tie_n), both centred below the deep
+# n-well under the vss plates, sharing their eq gates. The middle strips leave on M2 beside
+# the vdd line.
+set yeq 1.28
+fet n -1.435 [expr {$yeq+0.32}] 2 1 2 {b 0.32}
+fet n -1.435 [expr {$yeq-2.32}] 2 1 2 {t 0.32}
+hw m1 $yeq [lindex $gate 0] [lindex $gate 1] 0.23
+pin eq m1 0 $yeq
+
+# fb_p joins the outer strips of MSE over the top
+foreach x {-1.29 1.29} { vw m1 $x 3.4 3.9 0.23 }
+hw m1 3.9 -13.5 1.29 0.23
+via -13.5 3.9 1 2
+
+# fb_n from the middle strip, crossing the tie_n drop on M1
+hw m1 2.6 0 0.6 0.23
+via 0.6 2.6 1 2
+hw m2 2.6 0.6 2.4 0.32
+via 2.4 2.6 1 2
+hw m1 2.6 2.4 13.5 0.23
+via 13.5 2.6 1 2
+
+# tie_p from the inner strip of MSA_P to the middle strip of MSD
+via -3.21 7.0 1 2
+vw m2 -3.21 7.0 0.0 0.32
+hw m2 0.0 -3.21 -0.6 0.32
+via -0.6 0.0 1 2
+hw m1 0.0 -0.6 0 0.23
+
+# tie_n from the inner strip of MSA_N under MSD to its outer strips
+via 3.21 7.0 1 2
+vw m2 3.21 7.0 -1.5 0.32
+via 3.21 -1.5 1 2
+foreach x {-1.29 1.29} { vw m1 $x -1.5 -0.8 0.23 }
+hw m1 -1.5 -1.29 3.21 0.23
+
 # deep n-well and ring on vdd
-# A tie p-well must never sit in a pseudo-resistor well: while rst is high the tie follows its
-# output, and a railed output would forward-bias the p-well into vcm. Only the bottom and top
-# bands are tapped, because rst, rst_b and tie cross the others on M1.
+# A tie p-well must never sit in a pseudo-resistor well: while por and rst are high the tie
+# follows its output, and a railed output would forward-bias the p-well into vcm. Only the
+# bottom and top bands are tapped, because rst, rst_b and tie cross the others on M1.
 r dnwell -7.765 4.835 7.765 10.73
 r nwell -8.165 4.435 8.165 5.865
 r nwell -8.165 9.7 8.165 11.13

@@ -15,13 +15,13 @@ recovery, a weak wake frame through the test path after 50 ms of strong Manchest
 Vsupply vdd 0 {vdd}
 
 * BIAS, TEST PATH, AMPLIFIER AND COMPARATOR
-xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b lw_bias
+xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b por lw_bias
 xgate vdd 0 vcm vpr ib_pr mid_p mid_n g_p g_n lw_prgate
 Vhold hold 0 0
 Rsettle hold settle 10k
 Xdiode ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
 xtmux vdd 0 mode_high det det tp tn in_p in_n lw_tmux
-xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm g_p g_n mid_p mid_n rst rst_b ib_ota lw_bba
+xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm g_p g_n mid_p mid_n rst rst_b por settle ib_ota lw_bba
 xcmp vdd 0 out_p out_n clk cmp_out lw_cmp
 
 * TESTER PINS

@@ -4,7 +4,7 @@
 SWEEP := signoff sim sweeps/sweeps.toml -j 2
 SWEEPS := build/sweeps
 
-.PHONY: review-runs gmin plain-resistors nulling well-leak crossings tmode brownout swing recovery model-fault
+.PHONY: review-runs gmin plain-resistors nulling well-leak crossings tmode brownout swing recovery model-fault wake-range
 
 review-runs: gmin plain-resistors nulling well-leak tmode brownout swing recovery
 
@@ -125,6 +125,26 @@ swing: netlists layout | $(SWEEPS)
 recovery: netlists layout | $(SWEEPS)
 	$(SWEEP) recovery --corner tt --out $(SWEEPS)/recovery | grep '^recovery' | tee $(SWEEPS)/recovery.txt
 	grep -q 'bit_errors=' $(SWEEPS)/recovery.txt
+
+# WAKE RANGE
+# The wake bench over the carrier amplitudes at three corners, and the overload bench at every corner at the
+# step of a 1 V carrier, each one run of the CI configuration; `make -j 6 wake-range` runs them side by side.
+RANGE_MV := 5 7 10 20 50 100 300 1000
+RANGE_CORNERS := tt ss_cold ff_hot
+RANGE_RUNS := $(foreach corner,$(RANGE_CORNERS),$(foreach mv,$(RANGE_MV),$(SWEEPS)/wake-range/wake.$(corner).$(mv).txt)) \
+  $(foreach corner,tt ss_cold ss_hot ff_hot,$(SWEEPS)/wake-range/overload.$(corner).1000.txt)
+
+wake-range: $(RANGE_RUNS)
+	cat $^ > $(SWEEPS)/wake-range.txt
+	@cat $(SWEEPS)/wake-range.txt
+
+$(SWEEPS)/wake-range/%.txt: netlists layout model
+	@mkdir -p $(@D)
+	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); mv=$(word 3,$(subst ., ,$*)); \
+	signoff sim signoff/lugwake.toml $$bench --corner $$corner --at carrier_mv=$$mv --out $(SWEEPS)/wake-range/$*.run \
+	  > $(SWEEPS)/wake-range/$*.log 2>&1; \
+	grep "^$$bench $$corner" $(SWEEPS)/wake-range/$*.log > $@.part && test -s $@.part && mv $@.part $@ \
+	  || { tail -3 $(SWEEPS)/wake-range/$*.log; exit 1; }
 
 # THE DETECTOR FAULT IN THE MODEL
 # model_check at tt on the receiver as it is, then on a copy with the follower-body patch applied; the

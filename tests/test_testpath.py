@@ -128,3 +128,31 @@ def test_a_transient_operating_point_counts_as_a_failed_run():
     log = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
     assert spicerun.FAULTS.search(log)
     assert not spicerun.FAULTS.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+# THRESHOLD SIGN AT REST
+def comparator(trip, window=2, tie=None):
+    """ones() of an ideal comparator with its trip at `trip`; at exactly the trip it gives `tie` ones."""
+    def ones_at(amplitude):
+        if tie is not None and amplitude == trip:
+            return tie
+        return window if amplitude > trip else 0
+    return ones_at
+
+
+def test_sign_at_rest_from_a_clear_trip_either_way():
+    import threshold
+    assert threshold.sign_at_rest(comparator(0.03e-3), 2, 9.4e-6) == 1
+    assert threshold.sign_at_rest(comparator(-0.05e-3), 2, 9.4e-6) == -1
+
+
+def test_sign_at_rest_with_split_decisions_within_a_cell():
+    import threshold
+    assert threshold.sign_at_rest(comparator(0.0, tie=1), 2, 9.4e-6) == 0
+
+
+def test_sign_at_rest_with_split_decisions_that_a_cell_does_not_decide_fails():
+    import threshold
+    drifting = comparator(0.0, tie=1)
+    with pytest.raises(manchester.Garbled):
+        threshold.sign_at_rest(lambda amplitude: 1 if abs(amplitude) < 1e-4 else drifting(amplitude), 2, 9.4e-6)

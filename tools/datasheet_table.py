@@ -14,7 +14,7 @@ END = "<!-- end of characteristics -->"
 
 # Where each bench's figure comes from. lw_bba is simulated from its extracted layout wherever it is present.
 SOURCE = {
-    "wake": "schematic, lw_bba extracted",
+    "wake": "schematic, lw_bba extracted, lw_settle RTL",
     "bba_ac": "schematic, lw_bba extracted",
     "bba_loop": "schematic, lw_bba extracted",
     "bba_noise": "schematic, lw_bba extracted",
@@ -29,6 +29,12 @@ SOURCE = {
     "tester": "schematic, lw_bba extracted, lw_ctrl RTL",
     "controller_tb": "lw_ctrl RTL with the model",
     "controller_flow": "lw_ctrl routed on sky130_fd_sc_hd",
+    "swing": "schematic, lw_bba extracted",
+    "overload": "schematic, lw_bba extracted, lw_settle RTL",
+    "steady": "schematic, lw_bba extracted, lw_settle RTL",
+    "frame_pulses": "schematic, lw_bba extracted, lw_settle RTL",
+    "settle_tb": "lw_settle RTL with the model",
+    "settle_flow": "lw_settle routed on sky130_fd_sc_hd",
 }
 
 

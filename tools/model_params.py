@@ -37,7 +37,7 @@ meas tran carrier_pp pp rfd from=31u to=35u
 # with the detector, the switches and the comparator's load in place.
 FRONT_END = """
 Vsupply vdd 0 {vdd}
-xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b lw_bias
+xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b por lw_bias
 xgate vdd 0 vcm vpr ib_pr mid_p mid_n g_p g_n lw_prgate
 Vhold hold 0 0
 Rsettle hold settle 10k
@@ -45,7 +45,7 @@ xdet vdd 0 rfp rfn ib_det det_p det_n lw_det
 xlink 0 rfp rfn rf_link
 Vprobe det_p det_probe dc 0 ac 1
 xtmux vdd 0 mode_low det_probe det_n tester tester in_p in_n lw_tmux
-xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm g_p g_n mid_p mid_n rst rst_b ib_ota lw_bba
+xbba vdd 0 in_p in_n out_p out_n out_p out_n vcm g_p g_n mid_p mid_n rst rst_b por settle ib_ota lw_bba
 xcmp vdd 0 out_p out_n clock_low cmp_out lw_cmp
 Vtester tester_src 0 0.4
 Rtester tester_src tester 10k

@@ -82,12 +82,12 @@ min drain on vg} 30 350 0 0 0.2 0.2 {}
 T {pseudo-resistor half,
 matches replica in lw_bias} 520 350 0 0 0.2 0.2 {}
 T {TIE SWITCHES} 510 -285 0 0 0.3 0.3 {}
-T {While rst is high, vg is tied to its own output.
-W = 4 um keeps each device near 2 kOhm, which
-holds the phase margin of the tied loop. While
-rst is low, MSC holds the middle node at vcm and
-MSA leaks almost nothing, even with the output
-railed. The p-well of MSA sits on the middle node,
+T {While por and rst are high, vg is tied to its own
+output. W = 4 um keeps each device near 2 kOhm,
+which holds the phase margin of the tied loop.
+While rst is low, MSC holds the middle node at
+vcm and MSA leaks almost nothing, even with the
+output railed. The p-well of MSA sits on the middle node,
 which puts its junction on vg at zero bias. MSC
 carries only leakage and is drawn at 0.42/1.} 510 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -200 2 1 {name=MSA_P W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -104,9 +104,8 @@ N 900 -350 900 -600 {lab=out_p}
 N 900 -320 930 -320 {lab=vss}
 C {lab_pin.sym} 930 -320 0 1 {name=l6 lab=vss}
 N 840 -200 860 -200 {lab=rst}
-N 840 -320 860 -320 {lab=rst}
+N 800 -320 860 -320 {lab=por}
 N 840 -200 840 -260 {lab=rst}
-N 840 -260 840 -320 {lab=rst}
 N 800 -260 840 -260 {lab=rst}
 C {sky130_fd_pr/nfet_01v8.sym} 1030 -240 3 0 {name=MSC_P W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1030 -260 1030 -340 {lab=vss}
@@ -130,9 +129,8 @@ N 900 350 900 600 {lab=out_n}
 N 900 320 930 320 {lab=vss}
 C {lab_pin.sym} 930 320 0 1 {name=l9 lab=vss}
 N 840 200 860 200 {lab=rst}
-N 840 320 860 320 {lab=rst}
+N 800 320 860 320 {lab=por}
 N 840 200 840 260 {lab=rst}
-N 840 260 840 320 {lab=rst}
 N 800 260 840 260 {lab=rst}
 C {sky130_fd_pr/nfet_01v8.sym} 1030 240 3 1 {name=MSC_N W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1030 260 1030 340 {lab=vss}
@@ -142,3 +140,30 @@ C {lab_pin.sym} 800 260 0 0 {name=l10 lab=rst}
 C {lab_pin.sym} 1030 160 1 0 {name=l11 lab=rst_b}
 C {lab_pin.sym} 1100 260 0 1 {name=l12 lab=vcm}
 C {lab_pin.sym} 1030 340 3 0 {name=l13 lab=vss}
+C {ipin.sym} 800 -320 0 0 {name=p16 lab=por}
+C {lab_pin.sym} 800 320 0 0 {name=l14 lab=por}
+T {EQUALIZING SWITCHES} 1220 -60 0 0 0.3 0.3 {}
+T {For the fast-settle pulse, eq and rst are high
+together. MSD then joins the two tie nodes, so with
+MSA it joins vg_p to vg_n, and MSE joins out_p to
+out_n. Both sit in the substrate because their
+terminals are driven while they are off, the tie
+nodes by MSC and the outputs by the OTA.} 1220 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 0 0 0 {name=MSD W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1000 -30 1000 -60 {lab=tie_p}
+N 1000 30 1000 60 {lab=tie_n}
+N 1000 0 1030 0 {lab=vss}
+N 940 0 960 0 {lab=eq}
+C {lab_pin.sym} 1000 -60 1 0 {name=l15 lab=tie_p}
+C {lab_pin.sym} 1000 60 3 0 {name=l16 lab=tie_n}
+C {lab_pin.sym} 1030 0 0 1 {name=l17 lab=vss}
+C {ipin.sym} 940 0 0 0 {name=p17 lab=eq}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MSE W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1120 -30 1120 -60 {lab=out_p}
+N 1120 30 1120 60 {lab=out_n}
+N 1120 0 1150 0 {lab=vss}
+N 1060 0 1080 0 {lab=eq}
+C {lab_pin.sym} 1120 -60 1 0 {name=l18 lab=out_p}
+C {lab_pin.sym} 1120 60 3 0 {name=l19 lab=out_n}
+C {lab_pin.sym} 1150 0 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 1060 0 0 0 {name=l21 lab=eq}

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 310 {}
-T {@symname} -50 315 0 0 0.3 0.3 {}
+B 4 -60 -10 60 350 {}
+T {@symname} -50 355 0 0 0.3 0.3 {}
 T {@name} -50 -30 0 0 0.3 0.3 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
@@ -55,3 +55,9 @@ T {rst} -55 254 0 0 0.2 0.2 {}
 B 5 -82.5 277.5 -77.5 282.5 {name=rst_b dir=in}
 L 4 -80 280 -60 280 {}
 T {rst_b} -55 274 0 0 0.2 0.2 {}
+B 5 -82.5 297.5 -77.5 302.5 {name=por dir=in}
+L 4 -80 300 -60 300 {}
+T {por} -55 294 0 0 0.2 0.2 {}
+B 5 -82.5 317.5 -77.5 322.5 {name=eq dir=in}
+L 4 -80 320 -60 320 {}
+T {eq} -55 314 0 0 0.2 0.2 {}

@@ -35,13 +35,14 @@ T {WIRE LOADS} -900 100 0 0 0.3 0.3 {}
 C {iopin.sym} -1100 -700 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1100 40 0 1 {name=p2 lab=vss}
 C {ipin.sym} -1100 -300 0 0 {name=p3 lab=settle}
-C {opin.sym} 3650 -300 0 0 {name=p4 lab=ib_det}
-C {opin.sym} 3650 -260 0 0 {name=p5 lab=ib_ota}
-C {opin.sym} 3650 -220 0 0 {name=p6 lab=ib_pr}
-C {opin.sym} 3650 -180 0 0 {name=p7 lab=vcm}
-C {opin.sym} 3650 -140 0 0 {name=p8 lab=vpr}
-C {opin.sym} 3650 -100 0 0 {name=p9 lab=rst}
-C {opin.sym} 3650 -60 0 0 {name=p10 lab=rst_b}
+C {opin.sym} 4150 -300 0 0 {name=p4 lab=ib_det}
+C {opin.sym} 4150 -260 0 0 {name=p5 lab=ib_ota}
+C {opin.sym} 4150 -220 0 0 {name=p6 lab=ib_pr}
+C {opin.sym} 4150 -180 0 0 {name=p7 lab=vcm}
+C {opin.sym} 4150 -140 0 0 {name=p8 lab=vpr}
+C {opin.sym} 4150 -100 0 0 {name=p9 lab=rst}
+C {opin.sym} 4150 -60 0 0 {name=p10 lab=rst_b}
+C {opin.sym} 4150 -20 0 0 {name=p11 lab=por}
 N -1100 -700 3400 -700 {lab=vdd}
 N -1100 40 3400 40 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -620 -600 0 0 {name=MPA W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -264,6 +265,37 @@ N 3360 -400 3360 -280 {lab=rst_b}
 N 3400 -370 3400 -310 {lab=rst}
 N 3400 -340 3500 -340 {lab=rst}
 C {lab_pin.sym} 3500 -340 0 1 {name=l68 lab=rst}
+T {por is the power-on reset alone, without settle. It drives the
+amplifier's unity tie switches, which only the power-on reset closes.
+rst, which settle also raises, drives the switches on vg.} 3600 -800 0 0 0.2 0.2 {}
+N 3400 -700 3900 -700 {lab=vdd}
+N 3400 40 3900 40 {lab=vss}
+C {lab_pin.sym} 3620 -340 0 0 {name=l88 lab=tm}
+N 3620 -340 3680 -340 {lab=tm}
+N 3680 -400 3680 -280 {lab=tm}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -400 0 0 {name=MPI3 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 -400 0 1 {name=l89 lab=vdd}
+N 3720 -700 3720 -430 {lab=vdd}
+T {as MPI1} 3730 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -280 0 0 {name=MNI3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 -280 0 1 {name=l90 lab=vss}
+N 3720 -250 3720 40 {lab=vss}
+T {as MNI1} 3730 -225 0 0 0.2 0.2 {}
+N 3720 -370 3720 -310 {lab=por_b}
+N 3720 -340 3860 -340 {lab=por_b}
+C {lab_wire.sym} 3800 -340 0 0 {name=l91 lab=por_b}
+N 3860 -400 3860 -280 {lab=por_b}
+C {sky130_fd_pr/pfet_01v8.sym} 3880 -400 0 0 {name=MPI4 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 -400 0 1 {name=l92 lab=vdd}
+N 3900 -700 3900 -430 {lab=vdd}
+T {as MPI2} 3910 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 -280 0 0 {name=MNI4 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 -280 0 1 {name=l93 lab=vss}
+N 3900 -250 3900 40 {lab=vss}
+T {as MNI2} 3910 -225 0 0 0.2 0.2 {}
+N 3900 -370 3900 -310 {lab=por}
+N 3900 -340 4000 -340 {lab=por}
+C {lab_pin.sym} 4000 -340 0 1 {name=l94 lab=por}
 N -960 200 1120 200 {lab=vss}
 C {lab_pin.sym} -960 200 0 0 {name=l74 lab=vss}
 C {capa.sym} -800 170 0 0 {name=CW_ng m=1 value=5f}
@@ -292,3 +324,8 @@ C {capa.sym} 960 170 0 0 {name=CW_ib_ota m=1 value=5f}
 C {lab_pin.sym} 960 140 0 0 {name=l86 lab=ib_ota}
 C {capa.sym} 1120 170 0 0 {name=CW_ib_pr m=1 value=5f}
 C {lab_pin.sym} 1120 140 0 0 {name=l87 lab=ib_pr}
+N 1120 200 1440 200 {lab=vss}
+C {capa.sym} 1280 170 0 0 {name=CW_por_b m=1 value=5f}
+C {lab_pin.sym} 1280 140 0 0 {name=l95 lab=por_b}
+C {capa.sym} 1440 170 0 0 {name=CW_por m=1 value=5f}
+C {lab_pin.sym} 1440 140 0 0 {name=l96 lab=por}

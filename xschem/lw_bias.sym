@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 210 {}
-T {@symname} -50 215 0 0 0.3 0.3 {}
+B 4 -60 -10 60 230 {}
+T {@symname} -50 235 0 0 0.3 0.3 {}
 T {@name} -50 -30 0 0 0.3 0.3 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
@@ -40,3 +40,6 @@ T {rst} -55 154 0 0 0.2 0.2 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=rst_b dir=out}
 L 4 -80 180 -60 180 {}
 T {rst_b} -55 174 0 0 0.2 0.2 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=por dir=out}
+L 4 -80 200 -60 200 {}
+T {por} -55 194 0 0 0.2 0.2 {}

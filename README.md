@@ -3,15 +3,16 @@
 Lugwake is an always-on 13.56 MHz on-off-keyed wake-up receiver IP for a low-power radio chip on SKY130. It recovers a 10 kb/s Manchester wake pattern from a 10 mV peak carrier on about 22 uW (power bench at tt, extracted amplifier), so that the main radio can sleep until it is called. It runs from one supply of 1.7 to 1.9 V at -40 to 85 C.
 
 ```
-  rfp, rfn --> lw_det --> lw_tmux --> lw_bba -----> lw_cmp --> cmp_out
+  rfp, rfn --> lw_det --> lw_tmux --> lw_bba -----> lw_cmp --> cmp_out --> lw_settle --> settle
   (tank)      det_p/n    ^  in_p/n    out_p/n      ^
                          |                         |
                   tp, tn, tmode                   clk (100 kHz)
 
-  lw_bias --> ib_det, ib_ota, vcm, vpr
+  lw_bias   --> ib_det, ib_ota, vcm, vpr, and por, rst, rst_b to lw_bba's tie switches (settle joins the two sides)
+  lw_prgate --> g_p, g_n, each a fixed step above its pseudo-resistor pair's middle node
 ```
 
-A square-law detector of two NMOS source followers in isolated p-wells turns the carrier's envelope into a step of about 0.61 mV at 10 mV (det bench at tt, schematic). A capacitively coupled, fully differential amplifier (Cin/Cf = 100, NMOS pseudo-resistor bias) gains it by 100, and a PMOS-input StrongARM comparator with a NOR latch slices it at 100 kHz. A beta-multiplier reference biases the chain, and its power-on reset holds the pseudo-resistors on for 4 to 10 ms after the supply comes up (powerup bench, every corner), so that the amplifier inputs settle with the chain. In test mode, transmission gates put the tester's pins tp/tn on the amplifier input in place of the detector.
+A square-law detector of two NMOS source followers in isolated p-wells turns the carrier's envelope into a step of about 0.61 mV at 10 mV (det bench at tt, schematic). A capacitively coupled, fully differential amplifier (Cin/Cf = 100, biased by NMOS pseudo-resistors whose current stays limited at large voltages) gains it by 100, and a PMOS-input StrongARM comparator with a NOR latch slices it at 100 kHz. A beta-multiplier reference biases the chain, and its power-on reset ties each amplifier input to its output for 4 to 10 ms after the supply comes up (powerup bench, every corner), so that the amplifier inputs settle with the chain. The same tie, pulsed by the fast-settle logic lw_settle, brings the amplifier back after a steady strong carrier. In test mode, transmission gates put the tester's pins tp/tn on the amplifier input in place of the detector.
 
 ## Status
 
@@ -64,20 +65,24 @@ Figures from `signoff run signoff/lugwake.toml` in the CI run on a clean clone o
 
 | Cell | Ports | Source |
 |---|---|---|
-| lw_bias | vdd vss ib_det ib_ota vcm vpr | xschem/lw_bias.sch |
+| lw_bias | vdd vss settle ib_det ib_ota ib_pr vcm vpr rst rst_b por | xschem/lw_bias.sch |
+| lw_prgate | vdd vss vcm vpr ib_pr mid_p mid_n g_p g_n | xschem/lw_prgate.sch |
 | lw_det | vdd vss rfp rfn ib_det det_p det_n | xschem/lw_det.sch |
 | lw_tmux | vdd vss tmode det_p det_n tp tn in_p in_n | xschem/lw_tmux.sch |
-| lw_bbafb | vdd vss in_p in_n vg_p vg_n out_p out_n vpr | xschem/lw_bbafb.sch |
+| lw_bbafb | vdd vss in_p in_n vg_p vg_n out_p out_n g_p g_n mid_p mid_n vcm rst rst_b por eq | xschem/lw_bbafb.sch |
 | lw_ota | vdd vss vg_p vg_n out_p out_n cms_p cms_n vcm ib_ota | xschem/lw_ota.sch |
 | lw_cmp | vdd vss in_p in_n clk out | xschem/lw_cmp.sch |
-| lw_bba | vdd vss in_p in_n out_p out_n fb_p fb_n vcm vpr ib_ota | spice/lw_bba.spice (hand-written), drawn by layout/lw_bba.tcl |
-| lw_afe | vdd vss rfp rfn tp tn tmode clk cmp_out | spice/lw_afe.spice (hand-written) |
+| lw_bba | vdd vss in_p in_n out_p out_n fb_p fb_n vcm g_p g_n mid_p mid_n rst rst_b por eq ib_ota | spice/lw_bba.spice (hand-written), drawn by layout/lw_bba.tcl |
+| lw_afe | vdd vss rfp rfn tp tn tmode clk settle cmp_out | spice/lw_afe.spice (hand-written) |
+| lw_settle | clk rst_n enable cmp settle | rtl/lw_settle.sv, flow in flow/lw_settle |
 | lw_ctrl | clk rst_n tmode phase cmp count[7:0] done | rtl/lw_ctrl.sv, flow in flow/lw_ctrl |
 | lw_model | sample clk tmode carrier_mv test_mv cmp out_mv | model/lw_model.sv and one file a block (real-number model) |
 
 The leaf schematics are drawn by hand and placed by topology, with the reason for each size in the note beside the device. lw_bba joins lw_bbafb and lw_ota and is drawn as one cell by one Magic Tcl script (`make layout` writes build/layout/lw_bba.gds). Its OTA outputs (out_p, out_n) and its fed-back side (fb_p, fb_n: Cf, the pseudo-resistors and the CMFB sense) are separate ports, which lw_afe ties together, so that the loop bench can break both loops on the extracted cell.
 
-The layout places the input pair as a common-centroid array of twelve fingers with dummies, all Cin and Cf units in one capacitor array with a ring of dummies, the rest of the OTA in mirror symmetry, and each pseudo-resistor pair in its own isolated p-well, whose deep n-well is tied to vcm. `make layout-plot` writes doc/lw_bba_layout.png from the built GDS.
+The layout places the input pair as a common-centroid array of twelve fingers with dummies, all Cin and Cf units in one capacitor array with a ring of dummies, the rest of the OTA in mirror symmetry, and each pseudo-resistor pair in its own isolated p-well, whose deep n-well is tied to vcm. The tie switches sit under the capacitor array's bottom row of dummies, the device on each vg in a p-well of its own inside a deep n-well on vdd. `make layout-plot` writes doc/lw_bba_layout.png from the built GDS.
+
+Each pseudo-resistor pair is odd and limited. lw_prgate holds its gate vpr - vcm above its own middle node, so that for any large voltage across the pair the device whose source is the middle node runs saturated and the pair passes a few picoamps either way. A swing that is symmetric about vg then moves no charge, whatever its size. Because the same limit would hold the step of a steady strong carrier for minutes, lw_settle watches the decisions: after twenty equal ones (two bit times, which no valid frame holds) it pulses settle for two clocks, which joins the two amplifier inputs to each other and the two outputs to each other, so that no difference is left on either. The power-on reset instead ties each input to its own output for 4 to 10 ms. Both use T switches whose middle node sits at vcm while they are open. The logic's enable is its own pin, so the tester, whose 1 kHz square holds fifty equal decisions, keeps it low.
 
 Carrier on makes det_p - det_n, in_p - in_n and out_p - out_n rise, and the next decision sets cmp_out to 1. The tester holds tp/tn at the detector's DC level (about 0.43 V at tt), which the threshold bench reads from the operating point. A CM error on the pins moves vg's common mode by about as much and recovers only at the pseudo-resistors' rate, so the level matters (`make tmode`).
 
@@ -85,7 +90,7 @@ Carrier on makes det_p - det_n, in_p - in_n and out_p - out_n rise, and the next
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| wake | lw_afe through the 50 ohm generator and the Q = 20 tank, frame 00 1011 from the preamble's settled point, at 10 and 20 mV | bit_errors, carrier at rfp and rfn, detector step |
+| wake | lw_afe and lw_settle through the 50 ohm generator and the Q = 20 tank, frame 00 1011 from the preamble's settled point (the carrier-off level from 50 mV up), at 10, 20 and 300 mV | bit_errors, carrier at rfp and rfn, detector step, settle pulses |
 | det | lw_det and lw_bias through the same link, carrier off, 10, 12 and 20 mV | steps, rfn carrier ratio |
 | bba_ac | lw_bba through lw_tmux, lw_cmp as load | gain at 1 kHz, -3 dB points, tail V_SD, pair V_SG, vg - out, vcm, vpr |
 | bba_loop | lw_bba with a double-injection probe between its OTA outputs and its fed-back side | DM and CM phase margins |
@@ -101,6 +106,12 @@ Carrier on makes det_p - det_n, in_p - in_n and out_p - out_n rise, and the next
 | tester | lw_afe in test mode with lw_ctrl in Icarus through d_cosim, 0.17 mV square on tp/tn, 200 clocks at tt | count, done, the comparator's own ones |
 | controller_tb | lw_ctrl_tb around lw_ctrl and the model, in Icarus and Verilator | failures, unknown_after_reset |
 | controller_flow | the stock OpenROAD flow on lw_ctrl, slow and fast corners with a 5% derate, 20 ns clock | route_violations, setup and hold slack |
+| swing | lw_afe in test mode, 50 ms of a 3.4 mV Manchester square on tp alone, clock held | vg's common mode in the last carrier-off half-bit against its rest |
+| overload | lw_afe and lw_settle in test mode, the detector step of a 50 and a 300 mV carrier on tp alone, 20 ms of preamble from the carrier-off level and the word, clocked over the last 0.3 ms and the word | bit_errors, vg's common mode, hold margin of second equal half-bits, settle pulses |
+| steady | lw_afe and lw_settle in test mode, a 300 mV carrier's step on for 3 ms, then a 10 mV preamble of 50 ms and the word | bit_errors, vg's common mode, settle pulses |
+| frame_pulses | lw_afe and lw_settle in test mode on the threshold run's far-offset mismatch sample, two 10 mV words at a half-bit a twelfth of a clock long, so the decisions cross the whole clock period | settle pulses, longest run of equal decisions |
+| settle_tb | lw_settle_tb around lw_settle and the model, in Icarus and Verilator | failures, unknown_after_reset |
+| settle_flow | the stock OpenROAD flow on lw_settle, as for lw_ctrl | route_violations, setup and hold slack |
 
 The command benches are Python scripts in `benches/` that write ngspice decks around the netlist and corner that the sign-off hands them, or run the model and the logic. The code that they share is kept in `tools/`. Their measurement code (Manchester decoding, bisection, phase margin, the 5 kHz line, the model's fits and listings, miss counting, the flow's reports, the tester's readout) has unit tests in `tests/`. The runs outside CI are in `sweeps/`, each a make target listed below.
 
@@ -120,6 +131,7 @@ Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Verilator, Yosys
 | `make model-fault` | model_check at tt as built and with the detector's follower-body fault applied to a copy |
 | `make plots` | the datasheet's plots and table from the run in build/signoff/lugwake (needs matplotlib) |
 | `make review-runs` | the review's runs outside CI: gmin, plain resistors, nulling device, well leakage, test-mode entry, brown-outs, large swing, strong-carrier recovery |
+| `make -j 6 wake-range` | the wake bench from 5 mV to 1 V at tt, ss_cold and ff_hot, and the overload bench at a 1 V carrier's step at every corner |
 | `signoff sim signoff/lugwake.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 `.ci/run` checks for the tools, installs pytest in a virtual environment and runs `make check`, which runs signoff/lugwake.toml (the receiver, kind models) and signoff/lw_bba.toml (the drawn amplifier, kind analog).

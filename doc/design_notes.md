@@ -96,3 +96,19 @@ Failures met while building the receiver, with their cause and fix. Figures name
 - **The whole run refused them.** The trackers close a DC loop from the outputs through vpr to the pseudo-resistors, and with it the operating point can settle in a false state. In the whole sign-off run (clean clone, 42.8 min) two of the ten bba_ac mismatch samples fell back to ngspice's transient operating point with vg 1 V off its output and vpr at 0.29 V, the threshold bench found no trip within 0.6 mV in 18 of its 30 samples, bba_noise at ff_hot overflowed, and brown-out runs at ss_cold did not finish in 30 minutes. The trackers were taken out, and the strong-carrier fault is listed as open with these three attempts.
 - **Fourth attempt, a current-limited pseudo-resistor (scratch study, not landed).** Each pair's gate was held a fixed battery above its own middle node (g = m + vpr - vcm), so that for any large voltage across the pair the device whose source is m runs saturated and the pair passes at most about 1.5 pA either way, with no DC loop through the outputs. The battery per side was a PMOS follower from m (0.42/8) and a PMOS diode (10/1 in 4 fingers) down to g, fed by 24 nA at tt from a stack on ib_ota and sunk by an NMOS 1/8 whose gate came from a replica of the same chain between vcm and vpr (about 72 nA more in all). On one pair at tt, -0.5 V across it passed -2.4 pA against -78 nA for the present pair (DC sweep, schematic). With it the swing run moved vg's CM by -2.3 mV at tt and -0.9 mV at ss_cold, against -38 mV, the recovery run read 0 bit errors at tt (vg's CM -6.1 mV after the strong input), and bba_ac kept f_low at 18 to 81 Hz over the corners (scratch runs, lw_bba schematic). It failed where the third attempt did: vg's only DC path now saturates, so the operating point did not converge until a weak clamp from each vg to vcm (8 + 8 NMOS 0.42/16 in series, gate on vpr) was added, and even then one of two mismatch samples at ss_cold fell back to a transient operating point with vg 300 to 450 mV off its output. The power-up bench read -11.5 mV at tt against -0.8 mV, probably from the clamp's charge when vpr falls and from g floating during reset (not simulated apart). It was not taken into the drawn cell. A landing version needs an operating point that converges in every sample without the clamp, or a clamp that is off during reset, with the whole mismatch run behind it.
 - **Where the present design stands.** Without the trackers the recovery run reads 5 bit errors at tt (extracted amplifier), with vg's CM 356 mV down after 50 ms of a 300 mV carrier's step and 264 mV down after the frame. A repair has to give the pseudo-resistors a gate drive that follows their own terminals, or keep the outputs off the rails, without a DC loop that the operating point can settle into wrongly.
+
+## Wake range
+
+The repair that landed holds each pseudo-resistor pair's gate a fixed step above the pair's own middle node, so that the pair is odd and its current stays limited, and adds T switches in the drawn amplifier: the power-on reset ties each input to its own output, and a counted fast-settle pulse joins the two inputs and the two outputs. The attempts that led to it follow in the order they were made (scratch runs with signoff sim or plain ngspice on copies of the netlists; amplifier schematic unless the extraction is named).
+
+- **The released design fails the new benches.** On the released netlists with the extracted amplifier, the swing bench read vg's common mode 39.9 mV below its rest at tt and 51.6 mV below at ff_hot. The overload bench read, at tt, 6 bit errors at a 50 mV carrier's step (vg's common mode -295 mV, hold margin -217 mV) and 1 bit error at 300 mV (-391 mV, -181 mV). The steady bench decoded its word but left vg's common mode 81 mV below its rest.
+- **Fifth attempt, the gate step from a replica, and a pull-up on the gates.** Each pair's gate g sits at its middle node m plus vpr - vcm: a PMOS follower (0.42/8) from m and a PMOS diode (4/0.5) down to g share an n-well on their source, and the diode's sink current is copied from a replica of the same two devices that runs between vcm and vpr (lw_prgate). The step follows vpr - vcm to within 2 mV at tt and ss_cold and 12 mV at ff_hot (0.148 V at tt, 0.285 V at ss_cold, 0.029 V at ff_hot). Its range over the corners moves the current split between follower and diode exponentially, so the diode is made the stronger device, which keeps the sink at ss_cold at 0.19 nA. A DC sweep of one element at tt passed 4 to 5 pA either way from 0.1 to 0.5 V across it, where the fixed-gate pair passed 166 nA. With ngspice's default gmin of 1e-12 S across every junction the operating point of bba_ac failed at ss_cold, ss_hot and ff_hot and fell back to a transient one with vg 500 to 650 mV off its output (see gmin below). The swing run then read -1.5 mV at tt and -1.0 mV at ss_cold. Pulling both gates to vdd for the fast-settle pulse failed: the 40 kOhm pair and vg's 11.5 pF put a pole under the tied loop's crossover, so a 20 us pulse left it ringing (vg_p - vg_n -5.9 mV at release, outputs railed), and at release the pair's channel charge kicked m to -0.32 V.
+- **Sixth attempt, one tie switch in the pair's well.** A separate NMOS (2/1) from each vg to its output, gate on the reset and body on m, tied the loop (out_p - out_n 0.8 mV after the pulse). With its gate at 0 V it leaked as much as the pair carries at the hot corners (f_low rose from 27 to 43 Hz at ss_hot and from 69 to 92 Hz at ff_hot), and with an output railed at 0 V it became a fixed-gate pseudo-resistor again.
+- **Seventh attempt, a T tie switch.** Two NMOS (4/1 in two fingers) in series from vg to the output, their middle node held at vcm by a 0.42/1 NMOS while open. The device on vg then has its source at vg or vcm and its gate at 0 V, so it stays off by about 0.4 V with the output railed. In the substrate its vg diffusion leaked at ss_hot as much as the pair carries (vg 141 mV below its output in the operating point); in a p-well of its own on the middle node it reads vg - out of +2.8 mV at ff_hot and +2.9 mV at ss_hot (bba_ac, extracted). That p-well first shared the pair's deep n-well on vcm, where an output railed high during a tie would forward-bias it into vcm, so it has a deep n-well of its own on vdd. On the schematic a 20 us tie brought out_p - out_n within 1 mV after a steady 214 mV step, but on the extracted amplifier the tied loop oscillated from railed outputs (vg_p - vg_n +-100 mV through a 1 ms tie, steady bench 5 bit errors), because the output stage's 1.5 uA pull-up slews vg's 11.5 pF through the tie.
+- **Eighth attempt, the equalizing pulse that landed.** The fast-settle pulse now joins the two inputs (through both vg switches and a switch between the T middle nodes) and the two outputs, with no loop through the OTA. From a steady 214 mV step a 20 us pulse leaves out_p - out_n at 2 to 7 mV at tt, ss_cold, ss_hot and ff_hot on the extracted amplifier, with no ringing. Any OTA offset left after the release appears at the output times Ctot/Cf and is taken out by the pairs at up to 50 mV/ms. The power-on reset keeps the unity tie, which settles from power-up (powerup bench, every corner).
+- **gmin.** With the limited pairs on the whole receiver (30 mismatch samples at tt, operating point only), gmin = 1e-15 left sample 16 on a transient operating point, while 1e-14 and 1e-16 converged in all 30 and at every corner with seven samples each. The receiver's configurations run at gmin = 1e-14, and a fall-back to a transient operating point now fails a command bench, because it leaves picoamp nodes wherever the ramp left them. The operating point of vg is only as good as the simulator's current tolerance, which shows as vg - out of up to about 1.5 mV in some mismatch samples.
+- **A threshold sample at zero.** In the first whole run one of the 30 threshold samples split its two decisions with no input. Its trip lies within one 9.4 uV cell of zero; the bench now checks that one cell either way decides the decisions and then reads the trip as 0.
+- **Power-up step.** The powerup bench's 50 us maximum step let the vcm divider's poly resistors jump to a false solution (vcm at 2.98 V) at tt with the 1 ms ramp. At a 10 us maximum step every corner and ramp reads -2.3 to -4.0 mV, the charge the tie switches leave on vg at release, common to both sides.
+- **vg_drift and the overload's common mode at ff_hot.** The swing bench drives tp alone, as the detector drives det_p alone, so half of each step is common mode at the input, and each output swings one way (out_n by -269 mV and out_p by +67 mV at the first edge, ff_hot). vg's common mode then follows (swing -12.6 mV, overload -21.4 and -24.0 mV at 50 and 300 mV, extracted), while vg's difference moves 0.05 mV, so the pairs do not rectify the signal itself. Two causes were seen and not simulated apart. The CMFB settles the output common mode 40 to 50 mV under vcm under these swings, and the pairs bring vg after it. At ff_hot the gate step is only about 30 mV, so the step depends on the middle node's level by about 2 mV per 100 mV (DC sweep of one element), because the follower's share of the branch current is a small difference of two large ones and, with an output railed at 0 V, the sink under g leaves saturation; the pairs are then a few percent stronger one way than the other. Four attempts on the CMFB side, which also settles the output common mode 40 to 50 mV under vcm under these swings, each on the schematic: sense devices 8 um long (swing -10.9 mV, CM margin 52.9 deg), a quarter of the width (-11.0 mV, 75.3 deg), 500 kOhm degeneration (-3.0 mV, but the output common mode 100 mV under vcm and no CM crossover at ss_cold), and a resistive common-mode average of 2 x 2 MOhm with 0.5 pF (-8.4 mV swing and -20.2 mV overload at 300 mV, against -12.1 and -24.1; CM margin 58.7 to 68.1 deg). None was drawn. The rows stay as stretch rows at ff_hot. A floor on the outputs (the second stage's pull-down current limited) or a gate step whose devices each carry their own current is the next step.
+- **wake_300mv.** The whole chain at 300 mV from the carrier-off level read 2 bit errors at tt. det_p falls from its 216 mV step at the sink's rate and the railed amplifier needs about 40 us to come back, so the middle decision of a lone carrier-off half-bit still reads high, and once 20 decisions have stayed high the fast-settle pulse fires inside the frame. The overload bench, whose steps on tp are ideal, reads 0 errors at 300 mV. The same shows at 50 mV from the carrier-off level (make wake-range). A detector that pulls its output down faster after a strong carrier, or a start from the state that a whole-chain preamble leaves, is the next step; the row stays a stretch row.
+- **make recovery.** 50 ms of a 214 mV square centred on the tester's level, then the weak frame, reads 1 bit error (the frame's first half-bit), with vg's common mode 8.8 mV down after the frame, against 5 errors and 264 mV before. The first half-bit follows a railed strong half directly, and the amplifier needs about 40 us to leave the rail.
