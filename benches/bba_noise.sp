@@ -3,6 +3,10 @@ bba_noise, front end as connected, referred to the amplifier input
 
 Vsupply vdd 0 {vdd}
 
+* At the receiver's gmin of 1e-14 S the operating point at tt fell back to a transient one; at 1e-13 S
+* every corner solves.
+.option gmin=1e-13
+
 * FRONT END, DETECTOR TO COMPARATOR
 xbias vdd 0 settle ib_det ib_ota ib_pr vcm vpr rst rst_b por lw_bias
 xgate vdd 0 vcm vpr ib_pr mid_p mid_n g_p g_n lw_prgate

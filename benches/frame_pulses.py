@@ -25,13 +25,15 @@ def main():
     level_p, level_n, step = testpath.detector(CARRIER, "frame_pulses")
 
     # PREAMBLE, THEN THE WORD TWICE, ALL AT THE SLOW HALF-BIT
+    # The operating point is taken with tp at the mean of the carrier's on and off levels, the point that a
+    # weak preamble settles the amplifier to, as in the wake bench.
     bits = (0,) * LEAD_BITS + (manchester.PREAMBLE_TAIL + manchester.PATTERN) * WORDS
     start = testpath.LEAD
     changes = [(start + index * HALF_BIT, half) for index, half in enumerate(manchester.halves_of(bits))]
     end = start + len(bits) * 2 * HALF_BIT
     first_edge = start + testpath.CLOCK_PERIOD / 2
     deck = (testpath.PINS + testpath.clock([(first_edge, end)])
-            + testpath.tester(level_p, level_n, step, changes)
+            + testpath.tester(level_p, level_n, step, changes, initial=0.5)
             + settle.logic(vdd, first_edge + 1.7 * testpath.CLOCK_PERIOD) + f"""
 .save v(clk) v(cmp_out) v(settle)
 .control

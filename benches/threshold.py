@@ -5,8 +5,10 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 import manchester
+import receiver
 import search
 import spicerun
+import testpath
 
 SQUARE_PERIOD = 1e-3
 CLOCK_PERIOD = 10e-6
@@ -19,19 +21,9 @@ FIRST_SPAN = 0.075e-3
 SPAN = 0.6e-3
 RESOLUTION = 0.6e-3 / 64
 
-PINS = """
-Vsupply vdd 0 {vdd}
-xafe vdd 0 rfp rfn tp tn tmode clk settle cmp_out lw_afe
-Vhold hold 0 0
-Rsettle hold settle 10k
-xlink 0 rfp rfn rf_link
-Vmode mode 0 {vdd}
-Rmode mode tmode 10k
-Rclock clock clk 1k
-Rtp tester_p tp 1k
-Rtn tester_n tn 1k
-.option method=gear
-"""
+# The tester holds the fast-settle logic's enable low, which leaves its pin low.
+AFE = "xafe vdd 0 rfp rfn tp tn tmode clk settle cmp_out lw_afe\n"
+PINS = testpath.PINS.replace(AFE, AFE + receiver.HOLD)
 
 # The comparator is clocked only from WARM periods before the window: its decisions before then are not read,
 # each costs hundreds of time points of regeneration, and the kick of a clock edge on the amplifier's

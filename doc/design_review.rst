@@ -53,8 +53,8 @@ First review
    * - R8
      - A one-sided pseudo-resistor rectifies large swings and moves vg by about 70 mV at 1 mV/ms.
      - medium
-     - The balanced pair of R5, whose I-V is odd.
-     - ``make swing``: 50 ms of a 3.4 mV Manchester square on tp/tn, outputs at +-170 mV differential. Missed: vg's CM moves -37.9 mV at ss_cold and -38.4 mV at tt, still falling 0.68 mV/ms, because the balanced pair is odd in its body but not in its gate drive, which its lower terminal sets. The output trackers tried for F5 brought it to -2.8 mV but were taken out (see F5). Listed as open.
+     - The balanced pair of R5 was odd in its body but not in its gate drive. Each pair's gate is now held vpr - vcm above its own middle node (lw_prgate), so the pair is odd in both and passes a few picoamps at most.
+     - swing (in CI, every corner; 50 ms of a 3.4 mV Manchester square on tp alone): vg's common mode in the last carrier-off half-bit against its rest. The released design read -39.9 mV at tt and -51.6 mV at ff_hot (a run of the same bench on the released netlists); the figures of this design are in the datasheet. Met at tt, ss_cold and ss_hot; at ff_hot a stretch row, vg_drift_ff_hot, listed in signoff/pending with its four recorded attempts.
    * - R9
      - tp/tn at another DC level than the detector step Cin by hundreds of mV on entry to test mode.
      - medium
@@ -167,8 +167,8 @@ Review of the first cut
    * - F5
      - A 100 mV carrier railed the outputs, and the pseudo-resistor of the low output pulled both vg nodes down by about 200 mV over one frame (3 bit errors at tt).
      - high
-     - Not mended. Three attempts are recorded in the design notes. The last, output trackers that pull vpr down with a railed output, read 0 errors at 100 and 300 mV in scratch runs, but in the whole run their DC loop left mismatch samples in false operating points, the threshold bench found no trip in 18 of 30 samples, and brown-outs at ss_cold did not finish, so they were taken out. A fourth, a pseudo-resistor whose gate is held a fixed battery above its own middle node, mended the swing and recovery runs in scratch copies but needed a clamp on vg to reach an operating point and still lost one of two ss_cold mismatch samples, so it was not drawn. Listed as open.
-     - Pending: own rows wake_300mv at tt and ff_hot, which wait for the repair. ``make recovery`` (50 ms of zeros at a 300 mV carrier's step on the test path, then the frame at a 10 mV carrier's step) reads 5 bit errors at tt on the extracted amplifier, with vg's CM 356 mV down after the strong input and 264 mV down after the frame
+     - Mended after eight recorded attempts (design notes, Strong carrier and Wake range): limited pseudo-resistors whose gate follows their own middle node, T switches in the drawn amplifier, and a fast-settle pulse from lw_settle after twenty equal decisions that joins the two inputs and the two outputs.
+     - overload (0 errors and hold margins above 11 mV at 50 and 300 mV, tt and ff_hot), steady (0 errors after a 300 mV carrier's step), frame_pulses and the pulse counts, all in CI. ``make recovery`` reads 1 bit error (the first half-bit after a railed strong half) with vg's CM 8.8 mV down, against 5 errors and 264 mV before; wake_300mv on the whole chain reads 2 errors and stays a stretch row, both listed in signoff/pending with their causes.
 
 
 Review of the plan after the first release
@@ -189,12 +189,12 @@ One reviewer read the specification, the released design and the plan for the wo
      - Output clamps cannot hold the outputs near vcm: the second stage sinks about 0.47 mA at 150 mV below vcm.
      - high
      - No clamps. The pseudo-resistors are made odd and limited instead.
-     - overload at tt and ff_hot: outputs rail in both halves of a 50 and a 300 mV carrier's step and the word still decodes with 0 errors.
+     - overload at tt and ff_hot: the outputs rail in both halves of a 50 and a 300 mV carrier's step and the word still decodes with 0 errors.
    * - N2
      - No output limit stops vg's common-mode walk while the pseudo-resistor's current is set by its lower terminal.
      - high
      - Each pair's gate is held vpr - vcm above its own middle node (lw_prgate), so the pair is odd and passes a few picoamps at most.
-     - swing at every corner (row vg_drift at tt, ss_cold and ss_hot; stretch row vg_drift_ff_hot); overload_vg_cm at tt, with a stretch row at ff_hot. FFHOTNOTE
+     - swing at every corner (row vg_drift at tt, ss_cold and ss_hot; stretch row vg_drift_ff_hot); overload_vg_cm at tt, with a stretch row at ff_hot. At ff_hot vg's common mode still follows the output common mode that the CMFB leaves under a one-sided swing (design notes, Wake range).
    * - N3
      - Drawing lw_det and lw_cmp would strand both planted circuit faults in their schematics.
      - high
@@ -214,12 +214,12 @@ One reviewer read the specification, the released design and the plan for the wo
      - A fast-settle trigger at ten or eleven equal decisions fires inside valid frames.
      - high
      - lw_settle fires at 20 equal decisions, for two clocks.
-     - settle_tb (runs of 19 and 20, frames with runs of 10 and 11, the model's 20 mV frame); the planted fault lw_settle_short_run (a run of 10) fails settle_bench; frame_pulses reads 0 pulses on the threshold run's farthest sample over the whole clock phase; wake and overload count pulses.
+     - settle_tb (runs of 19 and 20, frames with runs of 10 and 11, the model's 20 mV frame); the planted fault lw_settle_short_run (a run of 10) fails settle_bench; frame_pulses reads 0 pulses on the threshold run's farthest sample with the frame's phase moved across the clock period; wake and overload count pulses.
    * - W2
      - The limited element never centres a strong Manchester signal, and a steady carrier leaves up to 186 mV on vg.
      - high
      - Strong wake runs start from the carrier-off level; after a steady carrier the fast-settle pulse joins the two amplifier inputs and the two outputs.
-     - steady at tt (a 300 mV carrier's step for 3 ms, then a 10 mV preamble and word); wake_300mv (stretch) and make wake-range.
+     - steady at tt (a 300 mV carrier's step for 3 ms, then a 10 mV preamble and word); wake_300mv (stretch) and ``make wake-range``.
    * - W3
      - No row could see the pulse: it was off in test mode, where the strong benches run.
      - high

@@ -156,3 +156,10 @@ def test_sign_at_rest_with_split_decisions_that_a_cell_does_not_decide_fails():
     drifting = comparator(0.0, tie=1)
     with pytest.raises(manchester.Garbled):
         threshold.sign_at_rest(lambda amplitude: 1 if abs(amplitude) < 1e-4 else drifting(amplitude), 2, 9.4e-6)
+
+
+def test_tester_starts_at_its_initial_share_of_the_step():
+    text = testpath.tester(0.43, 0.42, 2e-3, [(1e-3, 1), (1.05e-3, 0)], initial=0.5)
+    points = pwl_points(text, "Vtp")
+    assert points[0] == (0.0, pytest.approx(0.431))
+    assert [level for _, level in points[1:]] == pytest.approx([0.431, 0.432, 0.432, 0.43])

@@ -16,6 +16,7 @@ import manchester
 import model
 import model_params
 import wake_frames
+import wake_range
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
@@ -139,9 +140,39 @@ def miss_rate(run, out, scratch):
     return curves
 
 
+# WAKE RANGE
+def wake_errors(sweep, out):
+    """Bit errors of the wake bench against the carrier, from make wake-range; a run with no figure is drawn at the top."""
+    runs = wake_range.parse(sweep.read_text())
+    fig, axes = plt.subplots(figsize=SIZE)
+    top = 13
+    for corner in CORNERS:
+        points = sorted((mv, errors) for bench, where, mv, errors in runs if bench == "wake" and where == corner)
+        if not points:
+            continue
+        axes.plot([mv for mv, _ in points], [top if errors is None else errors for _, errors in points], "o-",
+                  color=COLOURS[corner], label=corner)
+    axes.set_xscale("log")
+    axes.set_xlabel("peak carrier at rfp - rfn (mV)")
+    axes.set_ylabel("bit errors in the frame")
+    axes.set_ylim(-0.5, top + 0.5)
+    axes.axhline(top, color="grey", linewidth=0.5)
+    axes.text(5, top - 0.8, "no decisions read", fontsize=7, color="grey")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "wake_range.png", dpi=DPI)
+    plt.close(fig)
+
+
 def main():
     run = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/lugwake")
     out = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else "doc")
+    sweep = pathlib.Path(sys.argv[3] if len(sys.argv) > 3 else "build/sweeps/wake-range.txt")
+    if sweep.exists():
+        wake_errors(sweep, out)
+    else:
+        print(f"{sweep}: no wake-range sweep, so doc/wake_range.png is left as it is", file=sys.stderr)
     response(run, out)
     wake(run, out)
     threshold(run, out)

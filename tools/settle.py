@@ -65,8 +65,10 @@ def count_pulses(path, vdd, start, end):
 def logic(vdd, release):
     """lw_settle beside the chain with its enable high, its reset released at release.
 
-    Icarus sees no edge in a reset that is low from time zero, so release must follow two clock edges.
+    Icarus sees no edge in a reset that is low from time zero, and its flops stay unknown, which the output
+    bridge drives at half the supply. The reset therefore falls 1 ns in, which clears settle at once, and rises
+    at release, after two clock edges.
     """
     return (f"Venable settle_enable 0 {vdd:.6g}\n"
-            f"Vreset reset 0 PWL(0 0 {release:.10g} 0 {release + DELAY:.10g} {vdd:.6g})\n"
+            f"Vreset reset 0 PWL(0 {vdd:.6g} 1n {vdd:.6g} 1.001n 0 {release:.10g} 0 {release + DELAY:.10g} {vdd:.6g})\n"
             + cosim(compile_settle(), vdd))

@@ -72,12 +72,16 @@ def need(figures, *names):
     return [figures[name] for name in names]
 
 
+# Breakpoints after a rising clock edge: 0.1 ns for 8 ns, then 0.2 ns up to 20 ns.
+GUIDE_STEPS = [k * 0.1e-9 for k in range(81)] + [8e-9 + k * 0.2e-9 for k in range(1, 61)]
+
+
 def guide(first_edge, period):
     """A source whose breakpoints hold the time step under the comparator's regeneration time after each rising edge.
 
     Longer steps damp the latch's unstable mode or let trapezoidal integration ring it into the wrong decision.
     """
-    times = [k * 0.1e-9 for k in range(81)] + [8e-9 + k * 0.2e-9 for k in range(1, 61)] + [period]
+    times = GUIDE_STEPS + [period]
     points = " ".join(f"{time:.4g} 0" for time in times)
     return f"Vguide guide 0 pwl({points}) td={first_edge:.9g} r=0\n"
 

@@ -31,7 +31,7 @@ def clock(windows):
     the long quiet stretches, and gives the fast-settle logic nothing to count there.
     """
     clock_points, guide_points = ["0 0"], ["0 0"]
-    steps = [k * 0.1e-9 for k in range(1, 81)] + [8e-9 + k * 0.2e-9 for k in range(1, 61)]
+    steps = spicerun.GUIDE_STEPS[1:]
     last = 0.0
     for first, end in windows:
         if first <= last + CLOCK_EDGE:
@@ -48,9 +48,12 @@ def clock(windows):
             f"Vguide guide 0 PWL({' '.join(guide_points)})\n")
 
 
-def tester(level_p, level_n, step, changes):
-    """tp at level_p plus step while the carrier is on, from (time, on) changes; tn held at level_n."""
-    points, on = [f"0 {level_p:.9g}"], 0
+def tester(level_p, level_n, step, changes, initial=0):
+    """tp at level_p plus step while the carrier is on, from (time, on) changes; tn held at level_n.
+
+    tp starts at `initial` times the step, where the operating point is taken.
+    """
+    points, on = [f"0 {level_p + initial * step:.9g}"], initial
     for time, new in changes:
         if new != on:
             points += [f"{time:.10g} {level_p + on * step:.9g}", f"{time + EDGE:.10g} {level_p + new * step:.9g}"]

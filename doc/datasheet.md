@@ -4,18 +4,20 @@ Lugwake listens for a 13.56 MHz on-off-keyed carrier while the rest of the radio
 
 ```
   rfp, rfn --> lw_det --> lw_tmux --> lw_bba -----> lw_cmp --> cmp_out --> lw_ctrl --> count, done
-  (tank)      det_p/n    ^  in_p/n    out_p/n      ^              ^
-                         |                         |              |
-                  tp, tn, tmode                   clk            phase, rst_n
+  (tank)      det_p/n    ^  in_p/n    out_p/n      ^              |   ^
+                         |               ^         |              |   phase, rst_n
+                  tp, tn, tmode          |        clk             v
+                                         +------ settle <----- lw_settle <-- settle_enable
 ```
 
 ## How it works
 
 - A pair of NMOS source followers in isolated p-wells, one on the carrier and one replica, turns the carrier's envelope into a differential step. A follower at constant current in subthreshold rises by n U_T ln I0(A / n U_T), close to A^2 / (4 n U_T) at small A.
-- A capacitively coupled, fully differential amplifier (Cin/Cf = 100) gains the step by 100 between a low corner of 10 to 200 Hz and a high corner above 10 kHz. NMOS pseudo-resistors set its input bias.
+- A capacitively coupled, fully differential amplifier (Cin/Cf = 100) gains the step by 100 between a low corner of 10 to 200 Hz and a high corner above 10 kHz. NMOS pseudo-resistors set its input bias. Each pair's gate is held vpr - vcm above the pair's own middle node, so the pair is odd and passes a few picoamps at most whatever the voltage across it: a large swing moves no charge onto the amplifier inputs, and the outputs may rail without pulling the inputs with them.
 - A PMOS-input StrongARM comparator with a NOR latch slices out_p - out_n at each rising edge of clk (100 kHz). cmp_out changes a few ns after the edge and holds for the period.
 - Carrier on makes det_p - det_n and out_p - out_n rise, and the next decision sets cmp_out to 1. Because the amplifier is AC coupled, the comparator slices at the mean of the detector output, so the wake frame must follow at least 50 ms of Manchester preamble (a run of 0 bits).
-- A beta-multiplier reference biases the chain. Its power-on reset holds the pseudo-resistors on for 4 to 10 ms after the supply comes up (powerup runs at every corner, listed in the design notes), so that the amplifier inputs settle with the detector.
+- A beta-multiplier reference biases the chain. Its power-on reset ties each amplifier input to its own output for 4 to 10 ms after the supply comes up (powerup bench at every corner), so that the amplifier inputs settle with the detector.
+- Because the pseudo-resistors' current is limited, the step of a steady strong carrier would stay on the amplifier for minutes. lw_settle watches the decisions, and after 20 equal ones (two bit times, which no valid frame holds) it raises settle for two clocks, which joins the two amplifier inputs and the two outputs. In silence, where the comparator follows its offset, it does so every 22 clocks, which does no harm.
 
 ## Pins
 
@@ -27,6 +29,8 @@ Lugwake listens for a 13.56 MHz on-off-keyed carrier while the rest of the radio
 | tmode | digital in | test mode |
 | clk | digital in | comparator and controller clock, 100 kHz |
 | cmp_out | digital out | comparator decision |
+| settle | digital in | lw_settle's pulse to the amplifier's equalizing switches |
+| settle_enable | digital in | lw_settle's enable; low in test mode, because the tester's square holds 50 equal decisions |
 | rst_n | digital in | controller reset, active low |
 | phase | digital in | controller's count window, asynchronous |
 | count[7:0] | digital out | comparator ones over 200 clocks |

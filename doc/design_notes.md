@@ -106,8 +106,9 @@ The repair that landed holds each pseudo-resistor pair's gate a fixed step above
 - **Sixth attempt, one tie switch in the pair's well.** A separate NMOS (2/1) from each vg to its output, gate on the reset and body on m, tied the loop (out_p - out_n 0.8 mV after the pulse). With its gate at 0 V it leaked as much as the pair carries at the hot corners (f_low rose from 27 to 43 Hz at ss_hot and from 69 to 92 Hz at ff_hot), and with an output railed at 0 V it became a fixed-gate pseudo-resistor again.
 - **Seventh attempt, a T tie switch.** Two NMOS (4/1 in two fingers) in series from vg to the output, their middle node held at vcm by a 0.42/1 NMOS while open. The device on vg then has its source at vg or vcm and its gate at 0 V, so it stays off by about 0.4 V with the output railed. In the substrate its vg diffusion leaked at ss_hot as much as the pair carries (vg 141 mV below its output in the operating point); in a p-well of its own on the middle node it reads vg - out of +2.8 mV at ff_hot and +2.9 mV at ss_hot (bba_ac, extracted). That p-well first shared the pair's deep n-well on vcm, where an output railed high during a tie would forward-bias it into vcm, so it has a deep n-well of its own on vdd. On the schematic a 20 us tie brought out_p - out_n within 1 mV after a steady 214 mV step, but on the extracted amplifier the tied loop oscillated from railed outputs (vg_p - vg_n +-100 mV through a 1 ms tie, steady bench 5 bit errors), because the output stage's 1.5 uA pull-up slews vg's 11.5 pF through the tie.
 - **Eighth attempt, the equalizing pulse that landed.** The fast-settle pulse now joins the two inputs (through both vg switches and a switch between the T middle nodes) and the two outputs, with no loop through the OTA. From a steady 214 mV step a 20 us pulse leaves out_p - out_n at 2 to 7 mV at tt, ss_cold, ss_hot and ff_hot on the extracted amplifier, with no ringing. Any OTA offset left after the release appears at the output times Ctot/Cf and is taken out by the pairs at up to 50 mV/ms. The power-on reset keeps the unity tie, which settles from power-up (powerup bench, every corner).
-- **gmin.** With the limited pairs on the whole receiver (30 mismatch samples at tt, operating point only), gmin = 1e-15 left sample 16 on a transient operating point, while 1e-14 and 1e-16 converged in all 30 and at every corner with seven samples each. The receiver's configurations run at gmin = 1e-14, and a fall-back to a transient operating point now fails a command bench, because it leaves picoamp nodes wherever the ramp left them. The operating point of vg is only as good as the simulator's current tolerance, which shows as vg - out of up to about 1.5 mV in some mismatch samples.
+- **gmin.** With the limited pairs on the whole receiver (30 mismatch samples at tt, operating point only), gmin = 1e-15 left sample 16 on a transient operating point, while 1e-14 and 1e-16 converged in all 30 and at every corner with seven samples each. The receiver's configuration runs at gmin = 1e-14, and a fall-back to a transient operating point now fails a command bench, because it leaves picoamp nodes wherever the ramp left them. After the equalizing switches were added, the whole run found two more cases at 1e-14: two of bba_ac's ten mismatch samples solved the bias core into a false state (vcm at -1.3 V, no warning from ngspice), and bba_noise at tt fell back to a transient operating point. Both decks solve at 1e-13 at every corner and sample and set it themselves; at 1e-13 the receiver's operating point for the threshold run lost sample 26, so the configuration stays at 1e-14. The operating point with the limited pairs is sensitive to the simulator's path, which a circuit with a DC path that is not limited at the operating point would remove (for example a follower input coupled to the middle node by a capacitor and held at vcm through a slow path); that was not tried.
 - **A threshold sample at zero.** In the first whole run one of the 30 threshold samples split its two decisions with no input. Its trip lies within one 9.4 uV cell of zero; the bench now checks that one cell either way decides the decisions and then reads the trip as 0.
+- **The logic's first state.** Icarus sees no edge in a reset that is low from time zero, so lw_settle's output stayed unknown until the first clock edge, and the output bridge drove settle at half the supply: the equalizing switches were half on through the overload bench's 20 ms of preamble and the first microseconds of every wake frame. The reset now falls 1 ns into the run. The whole run before this fix read frame_pulses at 6 pulses (sample 14 decided 1 for 152 clocks from the start).
 - **Power-up step.** The powerup bench's 50 us maximum step let the vcm divider's poly resistors jump to a false solution (vcm at 2.98 V) at tt with the 1 ms ramp. At a 10 us maximum step every corner and ramp reads -2.3 to -4.0 mV, the charge the tie switches leave on vg at release, common to both sides.
 - **vg_drift and the overload's common mode at ff_hot.** The swing bench drives tp alone, as the detector drives det_p alone, so half of each step is common mode at the input, and each output swings one way (out_n by -269 mV and out_p by +67 mV at the first edge, ff_hot). vg's common mode then follows (swing -12.6 mV, overload -21.4 and -24.0 mV at 50 and 300 mV, extracted), while vg's difference moves 0.05 mV, so the pairs do not rectify the signal itself. Two causes were seen and not simulated apart. The CMFB settles the output common mode 40 to 50 mV under vcm under these swings, and the pairs bring vg after it. At ff_hot the gate step is only about 30 mV, so the step depends on the middle node's level by about 2 mV per 100 mV (DC sweep of one element), because the follower's share of the branch current is a small difference of two large ones and, with an output railed at 0 V, the sink under g leaves saturation; the pairs are then a few percent stronger one way than the other. Four attempts on the CMFB side, which also settles the output common mode 40 to 50 mV under vcm under these swings, each on the schematic: sense devices 8 um long (swing -10.9 mV, CM margin 52.9 deg), a quarter of the width (-11.0 mV, 75.3 deg), 500 kOhm degeneration (-3.0 mV, but the output common mode 100 mV under vcm and no CM crossover at ss_cold), and a resistive common-mode average of 2 x 2 MOhm with 0.5 pF (-8.4 mV swing and -20.2 mV overload at 300 mV, against -12.1 and -24.1; CM margin 58.7 to 68.1 deg). None was drawn. The rows stay as stretch rows at ff_hot. A floor on the outputs (the second stage's pull-down current limited) or a gate step whose devices each carry their own current is the next step.
 - **wake_300mv.** The whole chain at 300 mV from the carrier-off level read 2 bit errors at tt. det_p falls from its 216 mV step at the sink's rate and the railed amplifier needs about 40 us to come back, so the middle decision of a lone carrier-off half-bit still reads high, and once 20 decisions have stayed high the fast-settle pulse fires inside the frame. The overload bench, whose steps on tp are ideal, reads 0 errors at 300 mV. The same shows at 50 mV from the carrier-off level (make wake-range). A detector that pulls its output down faster after a strong carrier, or a start from the state that a whole-chain preamble leaves, is the next step; the row stays a stretch row.
