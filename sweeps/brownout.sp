@@ -23,7 +23,7 @@ Rclock low clk 1k
 .tran 1u {30m + fall_ms * 1m + hold_ms * 1m} 0 50u uic
 
 .control
-save v(vdd) v(xafe.vpr) v(xafe.out_p) v(xafe.out_n) v(xafe.xbba.vg_p) v(xafe.xbba.vg_n)
+save v(vdd) v(xafe.por) v(xafe.out_p) v(xafe.out_n) v(xafe.xbba.vg_p) v(xafe.xbba.vg_n)
 run
 let last = length(time) - 1
 let vdd_end = v(vdd)[last]
@@ -32,9 +32,9 @@ let vdd_half = vdd_end / 2
 * RESETS AFTER THE DIP: VPR PULLED UP AGAIN, THEN RELEASED
 let restarts = 0
 let release_s = -1
-meas tran release_s when v(xafe.vpr)=$&vdd_half fall=last
+meas tran release_s when v(xafe.por)=$&vdd_half fall=last
 let rises = 0
-meas tran rises when v(xafe.vpr)=$&vdd_half rise=2
+meas tran rises when v(xafe.por)=$&vdd_half rise=2
 if rises > 15m
   let restarts = 1
 end

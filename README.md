@@ -20,24 +20,24 @@ Every analog block is transistors. The baseband amplifier lw_bba is drawn in Mag
 
 ## Results
 
-Figures from `signoff run signoff/lugwake.toml` in the CI run on a clean clone of commit 48c55fc on 2026-12-25, which ended in SIGNOFF PASS for both configurations and took 27.5 min on 8 cores, at tt, ss_cold, ss_hot and ff_hot, with 30 mismatch samples for the threshold and 10 for the rows that say so. The table is the datasheet's (`make plots` writes both from a run's spec/values.csv), and its From column says where each figure comes from. lw_bba is its extracted layout (capacitance only) in every bench that holds it, and the other blocks are schematics with estimated wire loads. The model's rows compare the real-number model with the transistor chain, and the controller's rows come from its RTL and its routed netlist. The noise is .noise of the front end with the comparator's clock held, since ngspice has no periodic noise analysis, and the kit's poly resistors are silent in it (a run with plain resistors in their place read the same, see the design review, F4). The drawn amplifier alone (signoff/lw_bba.toml) reads 40.04 to 40.31 dB at 1 kHz over the corners, extracted. The two stretch rows are missed and are listed in signoff/pending.
+Figures from `signoff run signoff/lugwake.toml` in the CI run on a clean clone of commit 0469f57 on 2026-12-26, which ended in SIGNOFF PASS for both configurations and took 20.9 min on 8 cores, at tt, ss_cold, ss_hot and ff_hot, with 30 mismatch samples for the threshold and 10 for the rows that say so. The table is the datasheet's (`make plots` writes both from a run's spec/values.csv), and its From column says where each figure comes from. lw_bba is its extracted layout (capacitance only) in every bench that holds it, and the other blocks are schematics with estimated wire loads. The model's rows compare the real-number model with the transistor chain, and the logic's rows come from its RTL and its routed netlists. The noise is .noise of the front end with the comparator's clock held, since ngspice has no periodic noise analysis, and the kit's poly resistors are silent in it (a run with plain resistors in their place read the same, see the design review, F4). The drawn amplifier alone (signoff/lw_bba.toml) reads 40.02 to 40.18 dB at 1 kHz over the corners, extracted, on 43,541 um2. The stretch rows that are missed are listed in signoff/pending with their causes: the 12 mV rows, the common mode at ff_hot under a one-sided swing, and the whole chain at 300 mV.
 
 <!-- characteristics: written by tools/datasheet_table.py from the spec/values.csv of the run that the text names -->
 | Characteristic | Min | Typ (tt) | Max | Limit | Unit | Status | Run | From |
 |---|---|---|---|---|---|---|---|---|
-| wake pattern errors at 10 mV peak carrier, typical | 0 | 0 | 0 | at most 0 |  | met | wake | schematic, lw_bba extracted |
-| wake pattern errors at 20 mV peak carrier | 0 | 0 | 0 | at most 0 |  | met | wake | schematic, lw_bba extracted |
-| closed-loop gain at 1 kHz | 40.06 | 40.17 | 40.27 | at least 38.5, at most 41.5 | dB | met | bba_ac | schematic, lw_bba extracted |
-| low -3 dB frequency | 23.59 | 48.47 | 104.1 | at least 10, at most 200 | Hz | met | bba_ac | schematic, lw_bba extracted |
-| high -3 dB frequency | 16980 | 22218 | 29608 | at least 10000 | Hz | met | bba_ac | schematic, lw_bba extracted |
-| differential loop phase margin, comparator as load | 89.54 | 89.95 | 90.27 | at least 55 | deg | met | bba_loop | schematic, lw_bba extracted |
-| common-mode feedback loop phase margin, comparator as load | 54.26 | 58 | 62.61 | at least 45 | deg | met | bba_loop | schematic, lw_bba extracted |
-| input-referred noise, 200 Hz to 10 kHz | 13.62 | 14.96 | 17.34 | at most 20 | uVrms | met | bba_noise | schematic, lw_bba extracted |
-| untrimmed trip threshold at the amplifier input, mean and 3 sigma | -0.1373 |  | 0.1148 | at least -0.4, at most 0.4 | mV | met | threshold, 30 samples | schematic, lw_bba extracted |
-| supply power, idle, comparator clocked | 22.05 | 22.05 | 22.05 | at most 40 | uW | met | power | schematic, lw_bba extracted |
+| wake pattern errors at 10 mV peak carrier, typical | 0 | 0 | 0 | at most 0 |  | met | wake | schematic, lw_bba extracted, lw_settle RTL |
+| wake pattern errors at 20 mV peak carrier | 0 | 0 | 0 | at most 0 |  | met | wake | schematic, lw_bba extracted, lw_settle RTL |
+| closed-loop gain at 1 kHz | 39.98 | 39.99 | 40.07 | at least 38.5, at most 41.5 | dB | met | bba_ac | schematic, lw_bba extracted |
+| low -3 dB frequency | 16.48 | 35.47 | 66.38 | at least 10, at most 200 | Hz | met | bba_ac | schematic, lw_bba extracted |
+| high -3 dB frequency | 17729 | 23378 | 31019 | at least 10000 | Hz | met | bba_ac | schematic, lw_bba extracted |
+| differential loop phase margin, comparator as load | 89.47 | 89.85 | 90.15 | at least 55 | deg | met | bba_loop | schematic, lw_bba extracted |
+| common-mode feedback loop phase margin, comparator as load | 56.48 | 61.9 | 66.28 | at least 45 | deg | met | bba_loop | schematic, lw_bba extracted |
+| input-referred noise, 200 Hz to 10 kHz | 13.62 | 14.96 | 17.39 | at most 20 | uVrms | met | bba_noise | schematic, lw_bba extracted |
+| untrimmed trip threshold at the amplifier input, mean and 3 sigma | -0.1447 |  | 0.156 | at least -0.4, at most 0.4 | mV | met | threshold, 30 samples | schematic, lw_bba extracted |
+| supply power, idle, comparator clocked | 22.2 | 22.2 | 22.2 | at most 40 | uW | met | power | schematic, lw_bba extracted |
 | reference current after a supply ramp, over its started operating point | 1 |  | 1 | at least 0.95, at most 1.05 |  | met | startup | schematic |
-| comparator-input amplitude, 20 mV burst at 5 kHz, model against transistors | -0.3281 | 0.0873 | 0.2049 | at least -1.5, at most 1.5 | dB | met | model_check | model against schematic, lw_bba extracted |
-| missed wakes at 12 mV peak, comparator offset 0.4 mV, noise from .noise | 0.8946 | 1 | 1 | at most 0.001 |  | missed (stretch) | model_link | model |
+| comparator-input amplitude, 20 mV burst at 5 kHz, model against transistors | -0.197 | -0.073 | 0.0506 | at least -1.5, at most 1.5 | dB | met | model_check | model against schematic, lw_bba extracted |
+| missed wakes at 12 mV peak, comparator offset 0.4 mV, noise from .noise | 0.6598 | 0.9985 | 1 | at most 0.001 |  | missed (stretch) | model_link | model |
 | self-checking controller bench failures | 0 | 0 | 0 | at most 0 |  | met | controller_tb | lw_ctrl RTL with the model |
 | unknown controller outputs after reset, Icarus | 0 | 0 | 0 | at most 0 |  | met | controller_tb | lw_ctrl RTL with the model |
 | routing violations after detailed routing | 0 | 0 | 0 | at most 0 |  | met | controller_flow | lw_ctrl routed on sky130_fd_sc_hd |
@@ -49,16 +49,32 @@ Figures from `signoff run signoff/lugwake.toml` in the CI run on a clean clone o
 | detector step at 12 mV, so that its half clears the stretch case's 0.4 mV offset | 0.7357 | 0.8825 | 1.128 | at least 0.8 | mV | missed (stretch) | det | schematic |
 | detector step at 20 mV peak carrier; a follower body on vss gives about 1/n of it | 2.028 | 2.424 | 3.072 | at least 1.5 | mV | met | det | schematic |
 | carrier left on rfn, over the carrier on rfp | 0.6385 | 0.7235 | 0.8277 | at most 5 | % | met | det | schematic |
-| input pair tail source-drain voltage | 0.239 | 0.3572 | 0.4639 | at least 0.15 | V | met | bba_ac | schematic, lw_bba extracted |
-| DC difference between each OTA input and its output, within 2 U_T | -0.02463 |  | 0.04605 | at least -50, at most 50 | mV | met | bba_ac | schematic, lw_bba extracted |
-| each OTA input against its output after a supply ramp and the power-on reset | -1.14 |  | -0.4559 | at least -5, at most 5 | mV | met | powerup | schematic, lw_bba extracted |
+| input pair tail source-drain voltage | 0.2389 | 0.3571 | 0.4611 | at least 0.15 | V | met | bba_ac | schematic, lw_bba extracted |
+| DC difference between each OTA input and its output, within 2 U_T | 0.08994 |  | 2.926 | at least -50, at most 50 | mV | met | bba_ac | schematic, lw_bba extracted |
+| each OTA input against its output after a supply ramp and the power-on reset | -4.686 |  | -1.46 | at least -5, at most 5 | mV | met | powerup | schematic, lw_bba extracted |
 | comparator output swing from 20 ns after the rising clock edge to the next one | 0.0001061 |  | 0.0005216 | at most 0.1 | V | met | cmp_hold | schematic |
 | comparator output for +1 mV at its input | 1.7 | 1.8 | 1.9 | at least 1.5 | V | met | cmp_hold | schematic |
-| comparator output for -1 mV at its input | 2.608e-09 | 4.691e-07 | 8.234e-05 | at most 0.2 | V | met | cmp_hold | schematic |
-| closed-loop gain at 1 kHz, every mismatch sample | 40.14 |  | 40.21 | at least 38.5, at most 41.5 | dB | met | bba_ac, 10 samples | schematic, lw_bba extracted |
-| low -3 dB frequency, every mismatch sample | 32.92 |  | 81.11 | at least 10, at most 200 | Hz | met | bba_ac, 10 samples | schematic, lw_bba extracted |
-| each OTA input against its output, every mismatch sample | -0.0898 |  | 0.07202 | at least -50, at most 50 | mV | met | bba_ac, 10 samples | schematic, lw_bba extracted |
-| detector step at 10 mV peak carrier, every mismatch sample | 0.6122 |  | 0.6127 | at least 0.6 | mV | met | det, 10 samples | schematic |
+| comparator output for -1 mV at its input | 6.24e-10 | 4.669e-07 | 8.233e-05 | at most 0.2 | V | met | cmp_hold | schematic |
+| vg's common mode in a carrier-off half-bit after 50 ms of a 3.4 mV Manchester square on the test pins, against its rest | -5.299 | -5.299 | -1.825 | at least -10, at most 10 | mV | met | swing | schematic, lw_bba extracted |
+| vg's common mode after 50 ms of the 3.4 mV square, fast and hot | -12.56 |  | -12.56 | at least -10, at most 10 | mV | missed (stretch) | swing | schematic, lw_bba extracted |
+| word errors on the test path at a 50 and a 300 mV carrier's detector step, after 20 ms of preamble | 0 |  | 0 | at most 0 |  | met | overload | schematic, lw_bba extracted, lw_settle RTL |
+| vg's common mode in the word's last carrier-off half-bit, against its rest before the preamble | -2.865 |  | -2.702 | at least -20, at most 20 | mV | met | overload | schematic, lw_bba extracted, lw_settle RTL |
+| vg's common mode at the word's end after a strong preamble, fast and hot | -23.98 |  | -21.43 | at least -20, at most 20 | mV | missed (stretch) | overload | schematic, lw_bba extracted, lw_settle RTL |
+| smallest out_p - out_n on the sent side at the middle decision of a second equal half-bit, three times the comparator's offset sigma | 204.9 |  | 559.9 | at least 11 | mV | met | overload | schematic, lw_bba extracted, lw_settle RTL |
+| fast-settle pulses from the preamble's first edge to the word's end | 0 |  | 0 | at most 0 |  | met | overload | schematic, lw_bba extracted, lw_settle RTL |
+| word errors at 10 mV, 0.5 ms after a 3 ms steady 300 mV carrier's step | 0 | 0 | 0 | at most 0 |  | met | steady | schematic, lw_bba extracted, lw_settle RTL |
+| vg's common mode in the word's last carrier-off half-bit, against its rest before the steady carrier | 3.056 | 3.056 | 3.056 | at least -20, at most 20 | mV | met | steady | schematic, lw_bba extracted, lw_settle RTL |
+| fast-settle pulses during two 10 mV words on the test path of the threshold run's far-offset sample | 0 | 0 | 0 | at most 0 |  | met | frame_pulses | schematic, lw_bba extracted, lw_settle RTL |
+| wake pattern errors at 300 mV peak carrier, from the carrier-off level that the preamble leaves | 4 | 4 | 4 | at most 0 |  | missed (stretch) | wake | schematic, lw_bba extracted, lw_settle RTL |
+| self-checking fast-settle bench failures | 0 | 0 | 0 | at most 0 |  | met | settle_tb | lw_settle RTL with the model |
+| unknown fast-settle output after reset, Icarus | 0 | 0 | 0 | at most 0 |  | met | settle_tb | lw_settle RTL with the model |
+| fast-settle logic routing violations after detailed routing | 0 | 0 | 0 | at most 0 |  | met | settle_flow | lw_settle routed on sky130_fd_sc_hd |
+| fast-settle logic worst setup slack of the slow and fast corners, 5% derate | 3.908 | 3.908 | 3.908 | at least 0 | ns | met | settle_flow | lw_settle routed on sky130_fd_sc_hd |
+| fast-settle logic worst hold slack of the slow and fast corners, 5% derate | 0.1079 | 0.1079 | 0.1079 | at least 0 | ns | met | settle_flow | lw_settle routed on sky130_fd_sc_hd |
+| closed-loop gain at 1 kHz, every mismatch sample | 39.98 |  | 40.07 | at least 38.5, at most 41.5 | dB | met | bba_ac, 10 samples | schematic, lw_bba extracted |
+| low -3 dB frequency, every mismatch sample | 23.14 |  | 76.14 | at least 10, at most 200 | Hz | met | bba_ac, 10 samples | schematic, lw_bba extracted |
+| each OTA input against its output, every mismatch sample | -0.03647 |  | 0.3525 | at least -50, at most 50 | mV | met | bba_ac, 10 samples | schematic, lw_bba extracted |
+| detector step at 10 mV peak carrier, every mismatch sample | 0.6121 |  | 0.6126 | at least 0.6 | mV | met | det, 10 samples | schematic |
 <!-- end of characteristics -->
 
 ## Blocks

@@ -55,24 +55,24 @@ The bench drives the carrier from 50 ohm through a 1 nF coupling capacitor into 
 
 Every figure below comes from one run of `signoff run signoff/lugwake.toml`, named below, at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). Min and max are taken over the corners and samples that the row runs at, and Typ is the tt value where the row has one. The From column says whether a figure comes from a simulation of the schematics (with lw_bba from its extracted layout, capacitance only, wherever the bench holds it, and the other blocks with estimated wire loads), from the model, or from the logic.
 
-The run is the CI run on a clean clone of commit 48c55fc on 2026-12-25 (27.5 min on 8 cores, SIGNOFF PASS). The drawn amplifier alone, in its own configuration in the same run, reads 40.04 to 40.31 dB at 1 kHz over the corners, extracted.
+The run is the CI run on a clean clone of commit 0469f57 on 2026-12-26 (20.9 min on 8 cores, SIGNOFF PASS for both configurations). The drawn amplifier alone, in its own configuration in the same run, reads 40.02 to 40.18 dB at 1 kHz over the corners, extracted, and the drawn cell covers 43,541 um2 (signoff's lw_bba.area_um2).
 
 <!-- characteristics: written by tools/datasheet_table.py from the spec/values.csv of the run that the text names -->
 | Characteristic | Min | Typ (tt) | Max | Limit | Unit | Status | Run | From |
 |---|---|---|---|---|---|---|---|---|
-| wake pattern errors at 10 mV peak carrier, typical | 0 | 0 | 0 | at most 0 |  | met | wake | schematic, lw_bba extracted |
-| wake pattern errors at 20 mV peak carrier | 0 | 0 | 0 | at most 0 |  | met | wake | schematic, lw_bba extracted |
-| closed-loop gain at 1 kHz | 40.06 | 40.17 | 40.27 | at least 38.5, at most 41.5 | dB | met | bba_ac | schematic, lw_bba extracted |
-| low -3 dB frequency | 23.59 | 48.47 | 104.1 | at least 10, at most 200 | Hz | met | bba_ac | schematic, lw_bba extracted |
-| high -3 dB frequency | 16980 | 22218 | 29608 | at least 10000 | Hz | met | bba_ac | schematic, lw_bba extracted |
-| differential loop phase margin, comparator as load | 89.54 | 89.95 | 90.27 | at least 55 | deg | met | bba_loop | schematic, lw_bba extracted |
-| common-mode feedback loop phase margin, comparator as load | 54.26 | 58 | 62.61 | at least 45 | deg | met | bba_loop | schematic, lw_bba extracted |
-| input-referred noise, 200 Hz to 10 kHz | 13.62 | 14.96 | 17.34 | at most 20 | uVrms | met | bba_noise | schematic, lw_bba extracted |
-| untrimmed trip threshold at the amplifier input, mean and 3 sigma | -0.1373 |  | 0.1148 | at least -0.4, at most 0.4 | mV | met | threshold, 30 samples | schematic, lw_bba extracted |
-| supply power, idle, comparator clocked | 22.05 | 22.05 | 22.05 | at most 40 | uW | met | power | schematic, lw_bba extracted |
+| wake pattern errors at 10 mV peak carrier, typical | 0 | 0 | 0 | at most 0 |  | met | wake | schematic, lw_bba extracted, lw_settle RTL |
+| wake pattern errors at 20 mV peak carrier | 0 | 0 | 0 | at most 0 |  | met | wake | schematic, lw_bba extracted, lw_settle RTL |
+| closed-loop gain at 1 kHz | 39.98 | 39.99 | 40.07 | at least 38.5, at most 41.5 | dB | met | bba_ac | schematic, lw_bba extracted |
+| low -3 dB frequency | 16.48 | 35.47 | 66.38 | at least 10, at most 200 | Hz | met | bba_ac | schematic, lw_bba extracted |
+| high -3 dB frequency | 17729 | 23378 | 31019 | at least 10000 | Hz | met | bba_ac | schematic, lw_bba extracted |
+| differential loop phase margin, comparator as load | 89.47 | 89.85 | 90.15 | at least 55 | deg | met | bba_loop | schematic, lw_bba extracted |
+| common-mode feedback loop phase margin, comparator as load | 56.48 | 61.9 | 66.28 | at least 45 | deg | met | bba_loop | schematic, lw_bba extracted |
+| input-referred noise, 200 Hz to 10 kHz | 13.62 | 14.96 | 17.39 | at most 20 | uVrms | met | bba_noise | schematic, lw_bba extracted |
+| untrimmed trip threshold at the amplifier input, mean and 3 sigma | -0.1447 |  | 0.156 | at least -0.4, at most 0.4 | mV | met | threshold, 30 samples | schematic, lw_bba extracted |
+| supply power, idle, comparator clocked | 22.2 | 22.2 | 22.2 | at most 40 | uW | met | power | schematic, lw_bba extracted |
 | reference current after a supply ramp, over its started operating point | 1 |  | 1 | at least 0.95, at most 1.05 |  | met | startup | schematic |
-| comparator-input amplitude, 20 mV burst at 5 kHz, model against transistors | -0.3281 | 0.0873 | 0.2049 | at least -1.5, at most 1.5 | dB | met | model_check | model against schematic, lw_bba extracted |
-| missed wakes at 12 mV peak, comparator offset 0.4 mV, noise from .noise | 0.8946 | 1 | 1 | at most 0.001 |  | missed (stretch) | model_link | model |
+| comparator-input amplitude, 20 mV burst at 5 kHz, model against transistors | -0.197 | -0.073 | 0.0506 | at least -1.5, at most 1.5 | dB | met | model_check | model against schematic, lw_bba extracted |
+| missed wakes at 12 mV peak, comparator offset 0.4 mV, noise from .noise | 0.6598 | 0.9985 | 1 | at most 0.001 |  | missed (stretch) | model_link | model |
 | self-checking controller bench failures | 0 | 0 | 0 | at most 0 |  | met | controller_tb | lw_ctrl RTL with the model |
 | unknown controller outputs after reset, Icarus | 0 | 0 | 0 | at most 0 |  | met | controller_tb | lw_ctrl RTL with the model |
 | routing violations after detailed routing | 0 | 0 | 0 | at most 0 |  | met | controller_flow | lw_ctrl routed on sky130_fd_sc_hd |
@@ -84,27 +84,55 @@ The run is the CI run on a clean clone of commit 48c55fc on 2026-12-25 (27.5 min
 | detector step at 12 mV, so that its half clears the stretch case's 0.4 mV offset | 0.7357 | 0.8825 | 1.128 | at least 0.8 | mV | missed (stretch) | det | schematic |
 | detector step at 20 mV peak carrier; a follower body on vss gives about 1/n of it | 2.028 | 2.424 | 3.072 | at least 1.5 | mV | met | det | schematic |
 | carrier left on rfn, over the carrier on rfp | 0.6385 | 0.7235 | 0.8277 | at most 5 | % | met | det | schematic |
-| input pair tail source-drain voltage | 0.239 | 0.3572 | 0.4639 | at least 0.15 | V | met | bba_ac | schematic, lw_bba extracted |
-| DC difference between each OTA input and its output, within 2 U_T | -0.02463 |  | 0.04605 | at least -50, at most 50 | mV | met | bba_ac | schematic, lw_bba extracted |
-| each OTA input against its output after a supply ramp and the power-on reset | -1.14 |  | -0.4559 | at least -5, at most 5 | mV | met | powerup | schematic, lw_bba extracted |
+| input pair tail source-drain voltage | 0.2389 | 0.3571 | 0.4611 | at least 0.15 | V | met | bba_ac | schematic, lw_bba extracted |
+| DC difference between each OTA input and its output, within 2 U_T | 0.08994 |  | 2.926 | at least -50, at most 50 | mV | met | bba_ac | schematic, lw_bba extracted |
+| each OTA input against its output after a supply ramp and the power-on reset | -4.686 |  | -1.46 | at least -5, at most 5 | mV | met | powerup | schematic, lw_bba extracted |
 | comparator output swing from 20 ns after the rising clock edge to the next one | 0.0001061 |  | 0.0005216 | at most 0.1 | V | met | cmp_hold | schematic |
 | comparator output for +1 mV at its input | 1.7 | 1.8 | 1.9 | at least 1.5 | V | met | cmp_hold | schematic |
-| comparator output for -1 mV at its input | 2.608e-09 | 4.691e-07 | 8.234e-05 | at most 0.2 | V | met | cmp_hold | schematic |
-| closed-loop gain at 1 kHz, every mismatch sample | 40.14 |  | 40.21 | at least 38.5, at most 41.5 | dB | met | bba_ac, 10 samples | schematic, lw_bba extracted |
-| low -3 dB frequency, every mismatch sample | 32.92 |  | 81.11 | at least 10, at most 200 | Hz | met | bba_ac, 10 samples | schematic, lw_bba extracted |
-| each OTA input against its output, every mismatch sample | -0.0898 |  | 0.07202 | at least -50, at most 50 | mV | met | bba_ac, 10 samples | schematic, lw_bba extracted |
-| detector step at 10 mV peak carrier, every mismatch sample | 0.6122 |  | 0.6127 | at least 0.6 | mV | met | det, 10 samples | schematic |
+| comparator output for -1 mV at its input | 6.24e-10 | 4.669e-07 | 8.233e-05 | at most 0.2 | V | met | cmp_hold | schematic |
+| vg's common mode in a carrier-off half-bit after 50 ms of a 3.4 mV Manchester square on the test pins, against its rest | -5.299 | -5.299 | -1.825 | at least -10, at most 10 | mV | met | swing | schematic, lw_bba extracted |
+| vg's common mode after 50 ms of the 3.4 mV square, fast and hot | -12.56 |  | -12.56 | at least -10, at most 10 | mV | missed (stretch) | swing | schematic, lw_bba extracted |
+| word errors on the test path at a 50 and a 300 mV carrier's detector step, after 20 ms of preamble | 0 |  | 0 | at most 0 |  | met | overload | schematic, lw_bba extracted, lw_settle RTL |
+| vg's common mode in the word's last carrier-off half-bit, against its rest before the preamble | -2.865 |  | -2.702 | at least -20, at most 20 | mV | met | overload | schematic, lw_bba extracted, lw_settle RTL |
+| vg's common mode at the word's end after a strong preamble, fast and hot | -23.98 |  | -21.43 | at least -20, at most 20 | mV | missed (stretch) | overload | schematic, lw_bba extracted, lw_settle RTL |
+| smallest out_p - out_n on the sent side at the middle decision of a second equal half-bit, three times the comparator's offset sigma | 204.9 |  | 559.9 | at least 11 | mV | met | overload | schematic, lw_bba extracted, lw_settle RTL |
+| fast-settle pulses from the preamble's first edge to the word's end | 0 |  | 0 | at most 0 |  | met | overload | schematic, lw_bba extracted, lw_settle RTL |
+| word errors at 10 mV, 0.5 ms after a 3 ms steady 300 mV carrier's step | 0 | 0 | 0 | at most 0 |  | met | steady | schematic, lw_bba extracted, lw_settle RTL |
+| vg's common mode in the word's last carrier-off half-bit, against its rest before the steady carrier | 3.056 | 3.056 | 3.056 | at least -20, at most 20 | mV | met | steady | schematic, lw_bba extracted, lw_settle RTL |
+| fast-settle pulses during two 10 mV words on the test path of the threshold run's far-offset sample | 0 | 0 | 0 | at most 0 |  | met | frame_pulses | schematic, lw_bba extracted, lw_settle RTL |
+| wake pattern errors at 300 mV peak carrier, from the carrier-off level that the preamble leaves | 4 | 4 | 4 | at most 0 |  | missed (stretch) | wake | schematic, lw_bba extracted, lw_settle RTL |
+| self-checking fast-settle bench failures | 0 | 0 | 0 | at most 0 |  | met | settle_tb | lw_settle RTL with the model |
+| unknown fast-settle output after reset, Icarus | 0 | 0 | 0 | at most 0 |  | met | settle_tb | lw_settle RTL with the model |
+| fast-settle logic routing violations after detailed routing | 0 | 0 | 0 | at most 0 |  | met | settle_flow | lw_settle routed on sky130_fd_sc_hd |
+| fast-settle logic worst setup slack of the slow and fast corners, 5% derate | 3.908 | 3.908 | 3.908 | at least 0 | ns | met | settle_flow | lw_settle routed on sky130_fd_sc_hd |
+| fast-settle logic worst hold slack of the slow and fast corners, 5% derate | 0.1079 | 0.1079 | 0.1079 | at least 0 | ns | met | settle_flow | lw_settle routed on sky130_fd_sc_hd |
+| closed-loop gain at 1 kHz, every mismatch sample | 39.98 |  | 40.07 | at least 38.5, at most 41.5 | dB | met | bba_ac, 10 samples | schematic, lw_bba extracted |
+| low -3 dB frequency, every mismatch sample | 23.14 |  | 76.14 | at least 10, at most 200 | Hz | met | bba_ac, 10 samples | schematic, lw_bba extracted |
+| each OTA input against its output, every mismatch sample | -0.03647 |  | 0.3525 | at least -50, at most 50 | mV | met | bba_ac, 10 samples | schematic, lw_bba extracted |
+| detector step at 10 mV peak carrier, every mismatch sample | 0.6121 |  | 0.6126 | at least 0.6 | mV | met | det, 10 samples | schematic |
 <!-- end of characteristics -->
 
 Notes on the table:
 
 - Noise is .noise of the front end with the comparator's clock held, because ngspice has no periodic noise analysis. It is an estimate, and the kit's poly resistors make no noise in ngspice's .noise.
 - The trip threshold is untrimmed, referred to the amplifier input, from 30 fixed-seed mismatch samples at tt.
-- The two stretch rows are not met (see Limits below).
+- The stretch rows that are missed are explained under Limits below. Rows on the test path (swing, overload, steady, frame_pulses) drive tp alone with the detector's step, as the detector drives det_p alone, and read vg's common mode in a carrier-off half-bit against its rest at the same input level.
+
+## Wake range
+
+WAKERANGETEXT
+
+| Peak carrier (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+WAKERANGEROWS
+
+![bit errors against the carrier](wake_range.png)
+
+A steady strong carrier is recovered by the fast-settle pulse. In the steady bench (tt, test path) a 300 mV carrier's step comes on for 3 ms and stops, lw_settle fires twice while it is on and twice times within 0.6 ms after it stops, and a 10 mV preamble that starts 0.5 ms after the carrier stops, and its word, decode with 0 bit errors. A weak wake is therefore missed only while the amplifier is railed, which ends with the first pulse, 20 decisions (0.2 ms) after the strong carrier stops, plus the 50 ms preamble that every wake needs.
 
 ## Test mode
 
-While tmode is high, lw_tmux connects tp and tn to the amplifier input in place of the detector. The tester holds both pins at the detector's DC level and then puts a 1 kHz square of differential amplitude A on them. The trip threshold is the amplitude at which the decisions start to follow the square. With the pins at 0.40 V, entering and leaving test mode kept out_p - out_n within a 5 mV band (make tmode at tt, schematic with lw_bba extracted), so no recovery time is needed. A common-mode error on the pins moves the amplifier inputs by about as much and recovers only at the pseudo-resistors' rate, so the level must be held.
+While tmode is high, lw_tmux connects tp and tn to the amplifier input in place of the detector. The tester holds both pins at the detector's DC level and then puts a 1 kHz square of differential amplitude A on them. The trip threshold is the amplitude at which the decisions start to follow the square. With the pins at 0.40 V, entering and leaving test mode kept out_p - out_n within a 5 mV band (make tmode at tt, schematic with lw_bba extracted, made on the design before the limited pseudo-resistors and not repeated), so no recovery time is needed. A common-mode error on the pins moves the amplifier inputs by about as much and recovers only at the pseudo-resistors' rate, so the level must be held.
 
 lw_ctrl counts the comparator's ones for the tester. It synchronises phase with two flip-flops, samples cmp_out on the falling clk edge, and at each rise of phase in test mode clears count and counts over the next 200 rising clk edges. done is then asserted and count is held until the next rise of phase, tmode going low or reset. If phase falls before the end, the count is abandoned (count 0, done low). done follows exactly 203 clocks after the rise of phase. A square well above the threshold gives about 100 ones (two periods of the square), and a square well below it gives 0 or 200, by the sign of the offset.
 
@@ -138,14 +166,14 @@ The model's parameters at each corner (model_check in the CI run named above, de
 
 | Corner | n | Gain | f_low (Hz) | f_high (Hz) | White noise (nV/sqrt(Hz)) | Flicker corner (Hz) | .noise, 200 Hz to 10 kHz (uVrms) | Chain (mV) | Model (mV) | err_db |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.619 | 103.3 | 48.6 | 17078 | 141.2 | 651 | 14.96 | 147.12 | 148.60 | 0.087 |
-| ss_cold | 1.667 | 102.2 | 23.5 | 13174 | 128.9 | 623 | 13.62 | 184.46 | 177.62 | -0.328 |
-| ss_hot | 1.630 | 103.0 | 34.5 | 13657 | 166.0 | 557 | 17.34 | 121.27 | 121.17 | -0.007 |
-| ff_hot | 1.615 | 103.9 | 104.6 | 22824 | 145.2 | 719 | 15.54 | 125.42 | 128.42 | 0.205 |
+| tt | 1.618 | 99.9 | 35.3 | 18258 | 141.2 | 651 | 14.96 | 145.73 | 144.51 | -0.073 |
+| ss_cold | 1.652 | 99.9 | 16.4 | 13768 | 128.9 | 623 | 13.62 | 180.31 | 176.27 | -0.197 |
+| ss_hot | 1.630 | 100.5 | 25.9 | 14347 | 165.9 | 577 | 17.39 | 120.96 | 118.92 | -0.148 |
+| ff_hot | 1.615 | 100.7 | 66.1 | 24330 | 145.3 | 766 | 15.67 | 124.10 | 124.83 | 0.051 |
 
 The amplitude is the 5 kHz line of out_p - out_n over one whole modulation period after a quarter period off, and not a peak reading, which would take in the comparator's kickback at each clock edge. The model has no kickback.
 
-model_link reads each wake frame by the middle decision of each half-bit, as the wake bench does, and that rule is the one judged. It also prints the rate for a majority of the five decisions of each half-bit. Over 10000 frames a sign of a 0.4 mV offset, the missed-wake rate at 12 mV was 1 at tt, ss_hot and ff_hot and 0.895 at ss_cold by either rule.
+model_link reads each wake frame by the middle decision of each half-bit, as the wake bench does, and that rule is the one judged. It also prints the rate for a majority of the five decisions of each half-bit. Over 10000 frames a sign of a 0.4 mV offset, the missed-wake rate at 12 mV by the middle decision was 0.9985 at tt, 0.660 at ss_cold and 1 at ss_hot and ff_hot.
 
 ## Plots
 
@@ -173,8 +201,9 @@ The drawn amplifier lw_bba (`make layout-plot`):
 
 ## Limits
 
-- **Stretch rows.** At 12 mV with a comparator offset of 0.4 mV at the amplifier input, model_link misses every frame at every corner. The middle decision of a lone carrier-on half-bit sees about 0.37 mV at tt, under the offset before any noise. On the model at tt (the plot above, 2000 frames a point), a 13 mV carrier still misses 28 to 29% of frames and 14 mV (a step of 1.16 mV) none. The detector's own stretch row, a 12 mV step of at least 0.8 mV, is missed at the hot corners (0.74 mV at ff_hot).
-- **Strong carriers.** A carrier of 100 mV or more rails the amplifier's outputs, and the railed side's pseudo-resistors pull both amplifier inputs down. After 50 ms of a 300 mV carrier's step on the test path a weak frame reads 5 bit errors at tt (recovery run outside CI). This is open, with three recorded attempts in the design notes.
-- **Large swings.** 50 ms of a 3.4 mV Manchester square on the test pins moves the amplifier inputs' common mode by about -38 mV at ss_cold and tt (swing run outside CI), against the 10 mV that the design review asks for. It has the same cause.
-- **Test-pin level.** A common-mode error on tp/tn in test mode moves the amplifier inputs by about as much and recovers only at the pseudo-resistors' rate, so the tester must hold the pins at the detector's DC level.
-- **Brown-outs.** Supply dips of 1 ms to 0.5 V and below restart the power-on reset, and a dip to 0.8 V does not, while the amplifier holds within 2 mV of its outputs through it (brownout runs outside CI at tt, ss_cold and ff_hot, listed in the crossing notes).
+- **Stretch rows.** At 12 mV with a comparator offset of 0.4 mV at the amplifier input, model_link misses 66% of frames at ss_cold and nearly every frame at the other corners. The middle decision of a lone carrier-on half-bit sees about 0.37 mV at tt, under the offset before any noise. On the model at tt (the plot above, 2000 frames a point), a 13 mV carrier still misses 14% of frames and 14 mV none. The detector's own stretch row, a 12 mV step of at least 0.8 mV, is missed at the hot corners (0.74 mV at ff_hot).
+- **Strong carriers on the whole chain.** From about 50 mV up, a frame that starts from the carrier-off level reads errors on the whole chain (wake_300mv reads 4 bit errors at tt, a stretch row): after a strong carrier-on half-bit the detector's output falls at its sink's rate and the railed amplifier needs about 40 us to come back, so the middle decision of a lone carrier-off half-bit still reads high. On the test path, with ideal steps, words at the steps of 50 and 300 mV carriers decode with margins over 200 mV after 20 ms of preamble (overload bench, tt and ff_hot).
+- **Common mode at fast and hot.** Under a one-sided swing (the detector moves det_p alone) the amplifier inputs' common mode follows the output common mode that the CMFB leaves, and at ff_hot the pseudo-resistors' 30 mV gate step makes them slightly stronger one way: -12.6 mV after 50 ms of the 3.4 mV square (swing bench) and -21.4 and -24.0 mV after 20 ms of a strong preamble (overload bench), against 10 and 20 mV. The words still decode. Both are stretch rows.
+- **After a railed strong half-bit.** A weak half-bit that follows a railed strong one directly is read wrong (make recovery: 1 bit error, the frame's first half-bit).
+- **Test-pin level.** A common-mode error on tp/tn in test mode moves the amplifier inputs by about as much and recovers only at the pseudo-resistors' limited rate (about 0.4 mV/ms), so the tester must hold the pins at the detector's DC level.
+- **Brown-outs.** Supply dips of 1 ms to 0.5 V and below restart the power-on reset, and a dip to 0.8 V does not, while the amplifier holds within 2 mV of its outputs through it (brownout runs outside CI at tt, ss_cold and ff_hot, listed in the crossing notes; they were made on the design before the limited pseudo-resistors and the tie switches, and have not been repeated on this one).
