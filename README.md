@@ -16,7 +16,7 @@ A square-law detector of two NMOS source followers in isolated p-wells turns the
 
 ## Status
 
-Every analog block is transistors. The baseband amplifier lw_bba is drawn in Magic as one cell, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist (capacitance only) at every corner. The other leaf cells are hand-drawn xschem schematics with estimated wire loads. The test-mode controller lw_ctrl is synthesisable SystemVerilog, checked by a self-checking bench around the real-number model in Icarus and Verilator, routed on sky130_fd_sc_hd by the stock OpenROAD flow, and run in ngspice through d_cosim beside the transistor chain. The real-number model of the chain takes its parameters from block runs at each corner and is compared with the transistors on a 20 mV burst. The datasheet is `doc/datasheet.md`. Open items and unmet rows are listed in `signoff/pending`, which CI prints.
+Every analog block is transistors. The baseband amplifier lw_bba is drawn in Magic as one cell, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist (capacitance only) at every corner. The other leaf cells are hand-drawn xschem schematics with estimated wire loads. The test-mode controller lw_ctrl is synthesisable SystemVerilog, checked by a self-checking bench around the real-number model in Icarus and Verilator, routed on sky130_fd_sc_hd by the stock OpenROAD flow, and run in ngspice through d_cosim beside the transistor chain. The fast-settle logic lw_settle is synthesisable SystemVerilog as well, with its own self-checking bench around the model, its own routing by the stock flow and a planted fault, and it runs through d_cosim in the benches where it acts (wake, overload, steady, frame_pulses). The gate-step cell lw_prgate is a hand-drawn schematic. The real-number model of the chain takes its parameters from block runs at each corner and is compared with the transistors on a 20 mV burst; it has no fast-settle path. The datasheet is `doc/datasheet.md`. Open items and unmet rows are listed in `signoff/pending`, which CI prints.
 
 ## Results
 
