@@ -11,7 +11,7 @@ import spicerun
 
 HALF_BIT = 50e-6
 BITS = manchester.PREAMBLE_TAIL + manchester.PATTERN
-STRONG = 50e-3  # peak carrier from which the preamble leaves the slicing level at the carrier-off level
+STRONG = 50e-3  # peak carrier from which the run starts at the carrier-off level
 
 
 def bursts(bits):
@@ -27,11 +27,12 @@ def bursts(bits):
 
 
 def settled(levels, carrier):
-    """Detector levels that the preamble leaves the amplifier centred on.
+    """Detector levels that the run starts the amplifier centred on.
 
     Up to a carrier whose outputs stay linear the high-pass centres the slicing level on the mean of the carrier's
-    on and off levels. Above STRONG the outputs rail in both halves, the pseudo-resistors' limited currents cancel,
-    and the slicing level stays near the carrier-off level, where the run then starts.
+    on and off levels. From STRONG up the outputs rail in both halves and the pseudo-resistors' limited currents
+    cancel, so with ideal steps the level stays near the carrier-off level (overload bench), where the run starts.
+    The detector's slow fall after a strong half-bit would move it over a long preamble, which this start leaves out.
     """
     if carrier >= STRONG:
         return levels["det_p_off"], levels["det_n_off"]
