@@ -12,7 +12,7 @@ Lugwake is an always-on 13.56 MHz on-off-keyed wake-up receiver IP for a low-pow
   lw_prgate --> g_p, g_n, each a fixed step above its pseudo-resistor pair's middle node
 ```
 
-A square-law detector of two NMOS source followers in isolated p-wells turns the carrier's envelope into a step of about 0.61 mV at 10 mV (det bench at tt, schematic). A capacitively coupled, fully differential amplifier (Cin/Cf = 100, biased by NMOS pseudo-resistors whose current stays limited at large voltages) gains it by 100, and a PMOS-input StrongARM comparator with a NOR latch slices it at 100 kHz. A beta-multiplier reference biases the chain, and its power-on reset ties each amplifier input to its output for 4 to 10 ms after the supply comes up (powerup bench, every corner), so that the amplifier inputs settle with the chain. The same tie, pulsed by the fast-settle logic lw_settle, brings the amplifier back after a steady strong carrier. In test mode, transmission gates put the tester's pins tp/tn on the amplifier input in place of the detector.
+A square-law detector of two NMOS source followers in isolated p-wells turns the carrier's envelope into a step of about 0.61 mV at 10 mV (det bench at tt, schematic). A capacitively coupled, fully differential amplifier (Cin/Cf = 100, biased by NMOS pseudo-resistors whose current stays limited at large voltages) gains it by 100, and a PMOS-input StrongARM comparator with a NOR latch slices it at 100 kHz. A beta-multiplier reference biases the chain, and its power-on reset ties each amplifier input to its output for 4 to 10 ms after the supply comes up (powerup bench, every corner), so that the amplifier inputs settle with the chain. The same tie, pulsed by the fast-settle logic lw_settle, brings the amplifier back after a steady strong carrier. In test mode, transmission gates put the tester's pins tp/tn on the amplifier input in place of the detector. On the whole chain the wake bench decodes carriers from 5 to 20 mV at tt, ss_cold and ff_hot (make wake-range); from 50 mV up only the test path, with ideal steps, decodes, and the whole chain's strong end is open (signoff/pending, datasheet Wake range).
 
 ## Status
 
