@@ -168,7 +168,7 @@ Review of the first cut
      - A 100 mV carrier railed the outputs, and the pseudo-resistor of the low output pulled both vg nodes down by about 200 mV over one frame (3 bit errors at tt).
      - high
      - Mended after eight recorded attempts (design notes, Strong carrier and Wake range): limited pseudo-resistors whose gate follows their own middle node, T switches in the drawn amplifier, and a fast-settle pulse from lw_settle after twenty equal decisions that joins the two inputs and the two outputs.
-     - overload (0 errors and hold margins above 11 mV at 50 and 300 mV, tt and ff_hot), steady (0 errors after a 300 mV carrier's step), frame_pulses and the pulse counts, all in CI. ``make recovery`` reads 1 bit error (the first half-bit after a railed strong half) with vg's CM 8.8 mV down, against 5 errors and 264 mV before; wake_300mv on the whole chain reads 2 errors and stays a stretch row, both listed in signoff/pending with their causes.
+     - overload (0 errors and hold margins above 11 mV at 50 and 300 mV, tt and ff_hot), steady (0 errors after a 300 mV carrier's step), frame_pulses and the pulse counts, all in CI. ``make recovery`` reads 1 bit error (the first half-bit after a railed strong half) with vg's CM 8.8 mV down, against 5 errors and 264 mV before; wake_300mv on the whole chain reads 4 errors and stays a stretch row, both listed in signoff/pending with their causes.
 
 
 Review of the plan after the first release
