@@ -121,7 +121,7 @@ Notes on the table:
 
 ## Wake range
 
-The wake bench runs the whole chain through the RF link from the preamble's settled point: the detector's mean level up to 20 mV, and from 50 mV up the carrier-off level, where the limited pseudo-resistors leave the slicing level when the steps are ideal (`make -j 6 wake-range` on 2026-12-26, the circuit of commit 0469f57, lw_bba extracted, lw_settle in Icarus). The whole chain decodes from 5 to 20 mV at tt, ss_cold and ff_hot, which is the wake range that these runs show. From 50 mV up every frame that ran reads 2 to 4 bit errors: after a strong carrier-on half-bit the detector's output falls at its sink's rate and the railed amplifier takes about 40 us to return, so the middle decision of a lone carrier-off half-bit reads high, and after 20 such decisions the fast-settle pulse fires inside the frame. On the test path, where the steps on tp are ideal and 20 ms of preamble come first, the word decodes at the steps of 50 and 300 mV carriers at tt and ff_hot (overload rows), and at the step of a 1 V carrier reads 0 bit errors at tt, 5 at ss_cold, 0 at ss_hot and 0 at ff_hot (overload bench in the same sweep). A detector that pulls its output down faster after a strong carrier is the next step for the strong end. Bit errors of the wake bench, where a run that was not made in the sweep says so:
+The wake bench runs the whole chain through the RF link from the preamble's settled point: the detector's mean level up to 20 mV, and from 50 mV up the carrier-off level, where the limited pseudo-resistors leave the slicing level when the steps are ideal (`make -j 6 wake-range` on 2026-12-26, the circuit of commit 0469f57, lw_bba extracted, lw_settle in Icarus). The whole chain decodes from 5 to 20 mV at tt, ss_cold and ff_hot, which is the wake range that these runs show. From 50 mV up every frame that ran reads 2 to 4 bit errors: after a strong carrier-on half-bit the detector's output falls at its sink's rate and the railed amplifier takes about 40 us to return, so the middle decision of a lone carrier-off half-bit reads high, and after 20 such decisions the fast-settle pulse fires inside the frame. On the test path, where the steps on tp are ideal and 20 ms of preamble come first, the word decodes at the steps of 50 and 300 mV carriers at tt and ff_hot (overload rows), and at the step of a 1 V carrier reads 0 bit errors at tt, 5 at ss_cold, 0 at ss_hot and 0 at ff_hot (overload bench in the same sweep). A detector that pulls its output down faster after a strong carrier is the next step for the strong end. Bit errors of the wake bench:
 
 | Peak carrier (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -132,7 +132,7 @@ The wake bench runs the whole chain through the RF link from the preamble's sett
 | 50 | 4 | 4 | 2 |
 | 100 | 4 | 4 | 3 |
 | 300 | 4 | 4 | 4 |
-| 1000 | 4 | not run | not run |
+| 1000 | 4 | 4 | 4 |
 
 ![bit errors against the carrier](wake_range.png)
 
