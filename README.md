@@ -12,7 +12,7 @@ Lugwake is an always-on 13.56 MHz on-off-keyed wake-up receiver IP for a low-pow
   lw_prgate --> g_p, g_n, each a fixed step above its pseudo-resistor pair's middle node
 ```
 
-A square-law detector of two NMOS source followers in isolated p-wells turns the carrier's envelope into a step of about 0.61 mV at 10 mV (det bench at tt, schematic). A capacitively coupled, fully differential amplifier (Cin/Cf = 100, biased by NMOS pseudo-resistors whose current stays limited at large voltages) gains it by 100, and a PMOS-input StrongARM comparator with a NOR latch slices it at 100 kHz. A beta-multiplier reference biases the chain, and its power-on reset ties each amplifier input to its output for 4 to 10 ms after the supply comes up (powerup bench, every corner), so that the amplifier inputs settle with the chain. The same tie, pulsed by the fast-settle logic lw_settle, brings the amplifier back after a steady strong carrier. In test mode, transmission gates put the tester's pins tp/tn on the amplifier input in place of the detector. On the whole chain the wake bench decodes carriers from 5 to 20 mV at tt, ss_cold and ff_hot (make wake-range); from 50 mV up only the test path, with ideal steps, decodes, and the whole chain's strong end is open (signoff/pending, datasheet Wake range).
+A square-law detector of two NMOS source followers in isolated p-wells turns the carrier's envelope into a step of about 0.61 mV at 10 mV (det bench at tt, schematic). A capacitively coupled, fully differential amplifier (Cin/Cf = 100, biased by NMOS pseudo-resistors whose current stays limited at large voltages) gains it by 100, and a PMOS-input StrongARM comparator with a NOR latch slices it at 100 kHz. A beta-multiplier reference biases the chain, and its power-on reset ties each amplifier input to its output for 4 to 10 ms after a supply ramp from 0 V of at most 1 ms (powerup bench, every corner), so that the amplifier inputs settle with the chain. The same tie, pulsed by the fast-settle logic lw_settle, brings the amplifier back after a steady strong carrier. In test mode, transmission gates put the tester's pins tp/tn on the amplifier input in place of the detector. On the whole chain the wake bench decodes carriers from 5 to 20 mV at tt, ss_cold and ff_hot (make wake-range); from 50 mV up only the test path, with ideal steps, decodes, and the whole chain's strong end is open (signoff/pending, datasheet Wake range).
 
 ## Status
 
@@ -71,8 +71,8 @@ Figures from `signoff run signoff/lugwake.toml` in the CI run on a clean clone o
 | fast-settle logic routing violations after detailed routing | 0 | 0 | 0 | at most 0 |  | met | settle_flow | lw_settle routed on sky130_fd_sc_hd |
 | fast-settle logic worst setup slack of the slow and fast corners, 5% derate | 3.908 | 3.908 | 3.908 | at least 0 | ns | met | settle_flow | lw_settle routed on sky130_fd_sc_hd |
 | fast-settle logic worst hold slack of the slow and fast corners, 5% derate | 0.1079 | 0.1079 | 0.1079 | at least 0 | ns | met | settle_flow | lw_settle routed on sky130_fd_sc_hd |
-| closed-loop gain at 1 kHz, every mismatch sample | 39.98 |  | 40.07 | at least 38.5, at most 41.5 | dB | met | bba_ac, 10 samples | schematic, lw_bba extracted |
-| low -3 dB frequency, every mismatch sample | 23.14 |  | 76.14 | at least 10, at most 200 | Hz | met | bba_ac, 10 samples | schematic, lw_bba extracted |
+| closed-loop gain at 1 kHz, every mismatch sample at tt | 39.98 |  | 40.07 | at least 38.5, at most 41.5 | dB | met | bba_ac, 10 samples | schematic, lw_bba extracted |
+| low -3 dB frequency, every mismatch sample at tt | 23.14 |  | 76.14 | at least 10, at most 200 | Hz | met | bba_ac, 10 samples | schematic, lw_bba extracted |
 | each OTA input against its output, every mismatch sample | -0.03647 |  | 0.3525 | at least -50, at most 50 | mV | met | bba_ac, 10 samples | schematic, lw_bba extracted |
 | detector step at 10 mV peak carrier, every mismatch sample | 0.6121 |  | 0.6126 | at least 0.6 | mV | met | det, 10 samples | schematic |
 <!-- end of characteristics -->

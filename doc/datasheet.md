@@ -16,7 +16,7 @@ Lugwake listens for a 13.56 MHz on-off-keyed carrier while the rest of the radio
 - A capacitively coupled, fully differential amplifier (Cin/Cf = 100) gains the step by 100 between a low corner of 10 to 200 Hz and a high corner above 10 kHz. NMOS pseudo-resistors set its input bias. Each pair's gate is held vpr - vcm above the pair's own middle node, so the pair is odd and passes a few picoamps at most whatever the voltage across it: a large swing moves no charge onto the amplifier inputs, and the outputs may rail without pulling the inputs with them.
 - A PMOS-input StrongARM comparator with a NOR latch slices out_p - out_n at each rising edge of clk (100 kHz). cmp_out changes a few ns after the edge and holds for the period.
 - Carrier on makes det_p - det_n and out_p - out_n rise, and the next decision sets cmp_out to 1. Because the amplifier is AC coupled, the comparator slices at the mean of the detector output, so the wake frame must follow at least 50 ms of Manchester preamble (a run of 0 bits).
-- A beta-multiplier reference biases the chain. Its power-on reset ties each amplifier input to its own output for 4 to 10 ms after the supply comes up (powerup bench at every corner), so that the amplifier inputs settle with the detector.
+- A beta-multiplier reference biases the chain. Its power-on reset ties each amplifier input to its own output for 4 to 10 ms after a supply ramp from 0 V of at most 1 ms (powerup bench at every corner), so that the amplifier inputs settle with the detector.
 - Because the pseudo-resistors' current is limited, the step of a steady strong carrier would stay on the amplifier for minutes. lw_settle watches the decisions, and after 20 equal ones (two bit times, which no valid frame holds) it raises settle for two clocks, which joins the two amplifier inputs and the two outputs. In silence, where the comparator follows its offset, it does so every 22 clocks, which does no harm.
 
 ## Pins
@@ -41,6 +41,7 @@ Lugwake listens for a 13.56 MHz on-off-keyed carrier while the rest of the radio
 | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | supply | 1.7 | 1.8 | 1.9 | V |
+| supply ramp from 0 V (powerup bench, every corner) | | | 1 | ms |
 | temperature | -40 | 27 | 85 | C |
 | carrier frequency | | 13.56 | | MHz |
 | carrier at rfp - rfn, peak, for the wake rows | 10 (tt), 20 (all corners) | | | mV |
@@ -107,8 +108,8 @@ The run is the CI run on a clean clone of commit 0469f57 on 2026-12-26 (20.9 min
 | fast-settle logic routing violations after detailed routing | 0 | 0 | 0 | at most 0 |  | met | settle_flow | lw_settle routed on sky130_fd_sc_hd |
 | fast-settle logic worst setup slack of the slow and fast corners, 5% derate | 3.908 | 3.908 | 3.908 | at least 0 | ns | met | settle_flow | lw_settle routed on sky130_fd_sc_hd |
 | fast-settle logic worst hold slack of the slow and fast corners, 5% derate | 0.1079 | 0.1079 | 0.1079 | at least 0 | ns | met | settle_flow | lw_settle routed on sky130_fd_sc_hd |
-| closed-loop gain at 1 kHz, every mismatch sample | 39.98 |  | 40.07 | at least 38.5, at most 41.5 | dB | met | bba_ac, 10 samples | schematic, lw_bba extracted |
-| low -3 dB frequency, every mismatch sample | 23.14 |  | 76.14 | at least 10, at most 200 | Hz | met | bba_ac, 10 samples | schematic, lw_bba extracted |
+| closed-loop gain at 1 kHz, every mismatch sample at tt | 39.98 |  | 40.07 | at least 38.5, at most 41.5 | dB | met | bba_ac, 10 samples | schematic, lw_bba extracted |
+| low -3 dB frequency, every mismatch sample at tt | 23.14 |  | 76.14 | at least 10, at most 200 | Hz | met | bba_ac, 10 samples | schematic, lw_bba extracted |
 | each OTA input against its output, every mismatch sample | -0.03647 |  | 0.3525 | at least -50, at most 50 | mV | met | bba_ac, 10 samples | schematic, lw_bba extracted |
 | detector step at 10 mV peak carrier, every mismatch sample | 0.6121 |  | 0.6126 | at least 0.6 | mV | met | det, 10 samples | schematic |
 <!-- end of characteristics -->
@@ -140,7 +141,7 @@ A steady strong carrier is recovered by the fast-settle pulse. In the steady ben
 
 ## Test mode
 
-While tmode is high, lw_tmux connects tp and tn to the amplifier input in place of the detector. The tester holds both pins at the detector's DC level and then puts a 1 kHz square of differential amplitude A on them. The trip threshold is the amplitude at which the decisions start to follow the square. With the pins at 0.40 V, entering and leaving test mode kept out_p - out_n within a 5 mV band (make tmode at tt, schematic with lw_bba extracted, made on the design before the limited pseudo-resistors and not repeated), so no recovery time is needed. A common-mode error on the pins moves the amplifier inputs by about as much and recovers only at the pseudo-resistors' rate, so the level must be held.
+While tmode is high, lw_tmux connects tp and tn to the amplifier input in place of the detector. The tester holds both pins at the detector's DC level and then puts a 1 kHz square of differential amplitude A on them. The trip threshold is the amplitude at which the decisions start to follow the square. With the pins at 0.40 V, entering and leaving test mode kept out_p - out_n within a 5 mV band on nominal devices (make tmode at tt, schematic with lw_bba extracted, made on the design before the limited pseudo-resistors and not repeated). On mismatch samples, entry and exit were seen to move out_p - out_n by tens of millivolts, and on one sample it had not settled hundreds of milliseconds after entry, so the trip threshold in the table is that of a chain settled in test mode (the threshold bench starts from its operating point), and a count taken soon after entry can differ from it. A common-mode error on the pins moves the amplifier inputs by about as much and recovers only at the pseudo-resistors' rate, so the level must be held.
 
 lw_ctrl counts the comparator's ones for the tester. It synchronises phase with two flip-flops, samples cmp_out on the falling clk edge, and at each rise of phase in test mode clears count and counts over the next 200 rising clk edges. done is then asserted and count is held until the next rise of phase, tmode going low or reset. If phase falls before the end, the count is abandoned (count 0, done low). done follows exactly 203 clocks after the rise of phase. A square well above the threshold gives about 100 ones (two periods of the square), and a square well below it gives 0 or 200, by the sign of the offset.
 
@@ -212,6 +213,8 @@ The drawn amplifier lw_bba (`make layout-plot`):
 - **Stretch rows.** At 12 mV with a comparator offset of 0.4 mV at the amplifier input, model_link misses 66% of frames at ss_cold and nearly every frame at the other corners. The middle decision of a lone carrier-on half-bit sees about 0.37 mV at tt, under the offset before any noise. On the model at tt (the plot above, 2000 frames a point), a 13 mV carrier still misses 14% of frames and 14 mV none. The detector's own stretch row, a 12 mV step of at least 0.8 mV, is missed at the hot corners (0.74 mV at ff_hot).
 - **Strong carriers on the whole chain.** From about 50 mV up, a frame that starts from the carrier-off level reads errors on the whole chain (wake_300mv reads 4 bit errors at tt, a stretch row): after a strong carrier-on half-bit the detector's output falls at its sink's rate and the railed amplifier needs about 40 us to come back, so the middle decision of a lone carrier-off half-bit still reads high. On the test path, with ideal steps, words at the steps of 50 and 300 mV carriers decode with margins over 200 mV after 20 ms of preamble (overload bench, tt and ff_hot).
 - **Common mode at fast and hot.** Under a one-sided swing (the detector moves det_p alone) the amplifier inputs' common mode follows the output common mode that the CMFB leaves, and at ff_hot the pseudo-resistors' 30 mV gate step makes them slightly stronger one way: -12.6 mV after 50 ms of the 3.4 mV square (swing bench) and -21.4 and -24.0 mV after 20 ms of a strong preamble (overload bench), against 10 and 20 mV. The words still decode. Both are stretch rows.
+- **Mismatch at the hot corners.** The mismatch rows run at tt. At ss_hot and ff_hot, mismatch was seen to move the low -3 dB point outside 10 to 200 Hz in many samples and the 1 kHz gain below 38.5 dB in one, because the pseudo-resistors' gate step is a small difference of nanoamp currents.
 - **After a railed strong half-bit.** A weak half-bit that follows a railed strong one directly is read wrong (make recovery: 1 bit error, the frame's first half-bit).
 - **Test-pin level.** A common-mode error on tp/tn in test mode moves the amplifier inputs by about as much and recovers only at the pseudo-resistors' limited rate (about 0.4 mV/ms), so the tester must hold the pins at the detector's DC level.
+- **Slow supply ramps.** The power-on timer runs only while the supply rises quickly. Slower ramps (10 ms at fast and hot, 100 ms at every corner tried) were seen to end the reset before the supply is up, which leaves the amplifier inputs far above their outputs and the chain without its gain for seconds.
 - **Brown-outs.** Supply dips of 1 ms to 0.5 V and below restart the power-on reset, and a dip to 0.8 V does not, while the amplifier holds within 2 mV of its outputs through it (brownout runs outside CI at tt, ss_cold and ff_hot, listed in the crossing notes; they were made on the design before the limited pseudo-resistors and the tie switches, and have not been repeated on this one).
