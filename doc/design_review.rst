@@ -59,7 +59,7 @@ First review
      - tp/tn at another DC level than the detector step Cin by hundreds of mV on entry to test mode.
      - medium
      - The tester holds tp/tn at the detector's DC level, which the threshold and tester benches read from the operating point. The datasheet (Test mode) states the level, and that on mismatch samples a count taken soon after entry can differ from the settled threshold.
-     - ``make tmode`` at tt on nominal devices, made before the limited pseudo-resistors: with the pins at 0.40 V (detector level 0.429 V) out_p - out_n never leaves a 5 mV band at entry or exit (0.13 and 0.14 mV peak). The pins' CM error steps vg's common mode by about the same amount (-28 mV here, +169 mV with the pins at 0.6 V), which recovers only at the pseudo-resistors' rate, so the pins must be held at the detector level.
+     - ``make tmode`` at tt on nominal devices, made before the limited pseudo-resistors: with the pins at 0.40 V (detector level 0.429 V) out_p - out_n never leaves a 5 mV band at entry or exit (0.13 and 0.14 mV peak). The pins' CM error steps vg's common mode by about the same amount (-28 mV here, +169 mV with the pins at 0.6 V), which recovers only at the pseudo-resistors' rate, so the pins must be held at the detector level. The recovery on mismatch samples is open (signoff/pending).
 
 Second review
 -------------

@@ -98,7 +98,7 @@ The leaf schematics are drawn by hand and placed by topology, with the reason fo
 
 The layout places the input pair as a common-centroid array of twelve fingers with dummies, all Cin and Cf units in one capacitor array with a ring of dummies, the rest of the OTA in mirror symmetry, and each pseudo-resistor pair in its own isolated p-well, whose deep n-well is tied to vcm. The tie switches sit under the capacitor array's bottom row of dummies, the device on each vg in a p-well of its own inside a deep n-well on vdd. `make layout-plot` writes doc/lw_bba_layout.png from the built GDS.
 
-Each pseudo-resistor pair is odd and limited. lw_prgate holds its gate vpr - vcm above its own middle node, so that for any large voltage across the pair the device whose source is the middle node runs saturated and the pair passes a few picoamps either way. A swing that is symmetric about vg then moves no charge, whatever its size. Because the same limit would hold the step of a steady strong carrier for minutes, lw_settle watches the decisions: after twenty equal ones (two bit times, which no valid frame holds) it pulses settle for two clocks, which joins the two amplifier inputs to each other and the two outputs to each other, so that no difference is left on either. The power-on reset instead ties each input to its own output for 4 to 10 ms. Both use T switches whose middle node sits at vcm while they are open. The logic's enable is its own pin, so the tester, whose 1 kHz square holds fifty equal decisions, keeps it low.
+Each pseudo-resistor pair is odd and limited. lw_prgate holds its gate vpr - vcm above its own middle node, so that for any large voltage across the pair the device whose source is the middle node runs saturated and the pair passes a few picoamps either way. A swing that is symmetric about vg then moves no charge, whatever its size. Because the same limit would hold the step of a steady strong carrier for minutes, lw_settle watches the decisions: after twenty equal ones (two bit times, which no valid frame holds) it pulses settle for two clocks, which joins the two amplifier inputs to each other and the two outputs to each other, so that no difference is left on either. The power-on reset instead ties each input to its own output. Both use T switches whose middle node sits at vcm while they are open. The logic's enable is its own pin, so the tester, whose 1 kHz square holds fifty equal decisions, keeps it low.
 
 Carrier on makes det_p - det_n, in_p - in_n and out_p - out_n rise, and the next decision sets cmp_out to 1. The tester holds tp/tn at the detector's DC level (about 0.43 V at tt), which the threshold bench reads from the operating point. A CM error on the pins moves vg's common mode by about as much and recovers only at the pseudo-resistors' rate, so the level matters (`make tmode`).
 
