@@ -113,5 +113,5 @@ The repair that landed holds each pseudo-resistor pair's gate a fixed step above
 - **vg_drift and the overload's common mode at ff_hot.** The swing bench drives tp alone, as the detector drives det_p alone, so half of each step is common mode at the input, and each output swings one way (out_n by -269 mV and out_p by +67 mV at the first edge, ff_hot). vg's common mode then follows (swing -12.6 mV, overload -21.4 and -24.0 mV at 50 and 300 mV, extracted), while vg's difference moves 0.05 mV, so the pairs do not rectify the signal itself. Two causes were seen and not simulated apart. The CMFB settles the output common mode 40 to 50 mV under vcm under these swings, and the pairs bring vg after it. At ff_hot the gate step is only about 30 mV, so the step depends on the middle node's level by about 2 mV per 100 mV (DC sweep of one element), because the follower's share of the branch current is a small difference of two large ones and, with an output railed at 0 V, the sink under g leaves saturation; the pairs are then a few percent stronger one way than the other. Four attempts on the CMFB side, which also settles the output common mode 40 to 50 mV under vcm under these swings, each on the schematic: sense devices 8 um long (swing -10.9 mV, CM margin 52.9 deg), a quarter of the width (-11.0 mV, 75.3 deg), 500 kOhm degeneration (-3.0 mV, but the output common mode 100 mV under vcm and no CM crossover at ss_cold), and a resistive common-mode average of 2 x 2 MOhm with 0.5 pF (-8.4 mV swing and -20.2 mV overload at 300 mV, against -12.1 and -24.1; CM margin 58.7 to 68.1 deg). None was drawn. The rows stay as stretch rows at ff_hot. A floor on the outputs (the second stage's pull-down current limited) or a gate step whose devices each carry their own current is the next step.
 - **wake_300mv.** The whole chain at 300 mV from the carrier-off level read 2 bit errors at tt in the first whole run and 4 in the clean-clone run, after the logic's reset fix (make wake-range reads 2 to 4 errors from 50 mV up at every corner). det_p falls from its 216 mV step at the sink's rate and the railed amplifier needs about 40 us to come back, so the middle decision of a lone carrier-off half-bit still reads high, and once 20 decisions have stayed high the fast-settle pulse fires inside the frame. The overload bench, whose steps on tp are ideal, reads 0 errors at 300 mV. The same shows at 50 mV from the carrier-off level (make wake-range). A detector that pulls its output down faster after a strong carrier, or a start from the state that a whole-chain preamble leaves, is the next step; the row stays a stretch row.
 - **make recovery.** 50 ms of a 214 mV square centred on the tester's level, then the weak frame, reads 1 bit error (the frame's first half-bit), with vg's common mode 8.8 mV down after the frame, against 5 errors and 264 mV before. The first half-bit follows a railed strong half directly, and the amplifier needs about 40 us to leave the rail.
-- **CI time with the wake-range work.** In scratch runs at tt on this machine, with other runs beside them, the new benches took: swing 80 s a corner, overload about 4 min a run (its detector runs included), steady about 5 min, frame_pulses about 3.5 min, settle_tb 11 s and settle_flow about a minute; the wake bench with lw_settle through d_cosim took about the time it took before (4.9 min at tt and 10 mV on the schematic). The clean-clone run of commit 0469f57 with an empty HOME (`.ci/run`, 8 cores, nothing else running) took 20.9 min wall (1251 s) and 142.5 CPU-min in all (user 8456 s, sys 92 s, from /usr/bin/time around .ci/run, both configurations, the flows and the unit tests included), with SIGNOFF PASS on both configurations. That CPU sum covers the whole of .ci/run; the receiver's benches alone were not summed in this run. A second clean-clone run of commit 32c36f0 (documents and a docstring changed after 0469f57) took 20.7 min (1239 s) and 140.7 CPU-min, with SIGNOFF PASS on both configurations and a spec/values.csv identical to the first. A clean-clone run of commit 0e43a30 (documents and the about text of two mismatch rows changed) took 21.3 min (1279 s) and 146.4 CPU-min (user 8717 s, sys 64 s), with SIGNOFF PASS on both configurations, and tools/datasheet_table.py wrote from its spec/values.csv the same tables as the README and the datasheet hold. The 30-minute aim therefore holds on this machine, and about 73 minutes on 2 cores.
+- **CI time with the wake-range work.** In scratch runs at tt on this machine, with other runs beside them, the new benches took: swing 80 s a corner, overload about 4 min a run (its detector runs included), steady about 5 min, frame_pulses about 3.5 min, settle_tb 11 s and settle_flow about a minute; the wake bench with lw_settle through d_cosim took about the time it took before (4.9 min at tt and 10 mV on the schematic). The clean-clone run of commit 0469f57 with an empty HOME (`.ci/run`, 8 cores, nothing else running) took 20.9 min wall (1251 s) and 142.5 CPU-min in all (user 8456 s, sys 92 s, from /usr/bin/time around .ci/run, both configurations, the flows and the unit tests included), with SIGNOFF PASS on both configurations. That CPU sum covers the whole of .ci/run; the receiver's benches alone were not summed in this run. A second clean-clone run of commit 32c36f0 (documents and a docstring changed after 0469f57) took 20.7 min (1239 s) and 140.7 CPU-min, with SIGNOFF PASS on both configurations and a spec/values.csv identical to the first. A clean-clone run of commit 0e43a30 (documents and the about text of two mismatch rows changed, no lock copy beside the clone, so the lock check was not applicable) took 21.3 min (1279 s) and 146.4 CPU-min. The clean-clone run of commit 4e74af8, with the locked files beside the clone and an empty HOME, took 21.1 min wall (1265 s) and 143.2 CPU-min in all (user 8532 s, sys 60 s), with the lock check passed and SIGNOFF PASS on both configurations. Its receiver configuration took at least 142.1 CPU-min, read once a second from /proc as the CPU time of its signoff process and the children it had reaped, so children reaped in its last second are missed. Its spec/values.csv is identical to that of the 0e43a30 run, and tools/datasheet_table.py writes from it the tables that the README and the datasheet hold. The 30-minute aim therefore holds on this machine, and about 72 minutes on 2 cores.
 - **Wake range.** `make -j 6 wake-range` (the circuit of commit 0469f57, 2026-12-26, run after the clean-clone CI run) read 0 bit errors from 5 to 20 mV at tt, ss_cold and ff_hot, and 2 to 4 from 50 mV to 1 V at every corner, starting from the carrier-off level; the overload bench at a 1 V carrier's step read 0 errors at tt, ss_hot and ff_hot and 5 at ss_cold. The table and plot are in the datasheet.
